@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rapsic.channel import Channel
-from rapsic.spectrum import rejection_db, tone_amplitude
+from rapsic.spectrum import ideal_rejection_db, rejection_db, tone_amplitude
 
 REFERENCE = (440e-6, 1040e-6)
 ALIAS_48 = (1040e-6, 1600e-6)
@@ -37,4 +37,10 @@ print(f"gain = {reference / source:.4f}")
 print(f"rejection_48_db = {rejections['48']:.2f}")
 print(f"rejection_52_db = {rejections['52']:.2f}")
 print(f"rejection_db = {min(rejections.values()):.2f}")
+
+# measured against sinc(f * 10 us) * cos^2(pi f * 10 us)
+for name in ("48", "52"):
+    formula = ideal_rejection_db(float(name) * 1e3)
+    print(f"formula_{name}_db = {formula:.2f}")
+    print(f"rejection_{name}_minus_formula_db = {rejections[name] - formula:.2f}")
 print(f"cal_done_us = {(channel.cal_done - start) * 1e6:.1f}")

@@ -44,7 +44,7 @@ XS17 s16 s17 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XS18 s17 vdd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * reference decoupling
-XCI vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 m=4 $ 7.5 pF holds VCMI through the resets, 1.2 us with the string
-XCN vcmin vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 m=2 $ 3.75 pF, gates only
-XCO vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 m=4 $ 7.5 pF holds VCMO through Cf resets and the CMFB refresh
+XCI vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 mult=4 m=4 $ 7.5 pF holds VCMI through the resets, 1.2 us with the string
+XCN vcmin vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 mult=2 m=2 $ 3.75 pF, gates only
+XCO vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 mult=4 m=4 $ 7.5 pF holds VCMO through Cf resets and the CMFB refresh
 .ends bias

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from rapsic.noise import window_weight
+
 
 def _check_series(times, values):
     times = np.asarray(times, dtype=float)
@@ -44,6 +46,16 @@ def rejection_db(reference_amplitude, alias_amplitude):
     if alias_amplitude == 0:
         raise ValueError("the alias tone vanished entirely, which no circuit does")
     return float(20 * np.log10(reference_amplitude / alias_amplitude))
+
+
+def ideal_rejection_db(freq, reference=1e3):
+    """Attenuation of sinc(f * 10 us) * cos^2(pi f * 10 us) at freq against reference, in dB."""
+    tone = abs(float(window_weight(freq)))
+    base = abs(float(window_weight(reference)))
+    # floating point leaves about 1e-22 s on a null
+    if base == 0 or tone < 1e-12 * base:
+        raise ValueError("a tone on a null of the response has no finite rejection")
+    return float(20 * np.log10(base / tone))
 
 
 def thd_db(values, sample_rate, fundamental, harmonics=9):

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from rapsic.spectrum import rejection_db, thd_db, tone_amplitude
+from rapsic.noise import window_weight
+from rapsic.spectrum import ideal_rejection_db, rejection_db, thd_db, tone_amplitude
 
 RATE = 50e3
 
@@ -76,3 +77,20 @@ def test_garbled_samples_are_refused():
         tone_amplitude(times, bad, 1e3)
     with pytest.raises(ValueError):
         tone_amplitude(times[:3], np.ones(3), 1e3)
+
+
+def test_ideal_rejection_of_the_formula():
+    assert ideal_rejection_db(48e3) == pytest.approx(51.66, abs=0.01)
+    assert ideal_rejection_db(52e3) == pytest.approx(52.35, abs=0.01)
+    assert ideal_rejection_db(40e3) == pytest.approx(22.81, abs=0.01)
+    assert ideal_rejection_db(1e3, reference=48e3) == pytest.approx(-51.66, abs=0.01)
+
+
+def test_double_null_at_50k():
+    assert abs(float(window_weight(50e3))) < 1e-20
+    # a double null falls with the square of the distance from it
+    near = abs(float(window_weight(50e3 + 100)))
+    twice = abs(float(window_weight(50e3 + 200)))
+    assert near / twice == pytest.approx(0.25, rel=0.02)
+    with pytest.raises(ValueError):
+        ideal_rejection_db(50e3)
