@@ -6,12 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rapsic.channel import Channel
+from rapsic.channel import ALIAS_INTERVALS, Channel
 from rapsic.spectrum import ideal_rejection_db, rejection_db, tone_amplitude
 
-REFERENCE = (440e-6, 1040e-6)
-ALIAS_48 = (1040e-6, 1600e-6)
-ALIAS_52 = (1600e-6, 2160e-6)
+REFERENCE = ALIAS_INTERVALS["1"]
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -23,15 +21,18 @@ start = channel.window0
 
 # reference tone at 1 kHz
 times, values = channel.between(start + REFERENCE[0], start + REFERENCE[1])
-reference = tone_amplitude(times, values, 1e3, harmonics=(2, 3))
+# The interval is less than a period long, where harmonic terms would make the fit ill-conditioned;
+# at -60 dBc they move the fundamental by under 0.1%.
+reference = tone_amplitude(times, values, 1e3, even_odd=True)
 stimulus_times, stimulus = channel.stimulus(start + REFERENCE[0], start + REFERENCE[1])
 source = tone_amplitude(stimulus_times, stimulus, 1e3)
 
 # 48 and 52 kHz both fold to 2 kHz at 50 kS/s
 rejections = {}
-for name, (low, high) in (("48", ALIAS_48), ("52", ALIAS_52)):
+for name in ("48", "52"):
+    low, high = ALIAS_INTERVALS[name]
     times, values = channel.between(start + low, start + high)
-    rejections[name] = rejection_db(reference, tone_amplitude(times, values, 2e3))
+    rejections[name] = rejection_db(reference, tone_amplitude(times, values, 2e3, even_odd=True))
 
 print(f"gain = {reference / source:.4f}")
 print(f"rejection_48_db = {rejections['48']:.2f}")

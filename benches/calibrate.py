@@ -73,7 +73,11 @@ def build_deck(seed, stimulus, stop):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     core = (ROOT / "cells/rapsic_core.spice").read_text()
     channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
-    channel = channel.replace(".include " + str(ROOT) + "/cells/rapsic_core.spice", "")
+
+    # take the cells from the sign-off netlist alone, so an extracted block never meets its schematic
+    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
+    if dropped != 8:
+        raise SystemExit(f"expected eight cell includes in channel.inc, found {dropped}")
     # ngspice lower-cases the deck, so the logic is copied beside it and named by a relative path
     logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
     channel = channel.replace(".include " + str(ROOT) + "/benches/common/logic.inc", logic)

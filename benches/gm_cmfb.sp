@@ -25,8 +25,8 @@ Iprobe 0 cm_sense dc 0 ac 0
 * next stage: one 7.5 pF capacitor per side through its integrate switch
 XSWP outp vdd capp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSWN outn vdd capn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XCP capp 0 sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 m=4
-XCN capn 0 sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 m=4
+XCP capp 0 sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 mult=4 m=4
+XCN capn 0 sky130_fd_pr__cap_mim_m3_1 w=30.47 l=30.47 mult=4 m=4
 
 * bench-only DC path for the differential mode, which integrates; it leaves the common mode alone
 Rdm outp outn 1G

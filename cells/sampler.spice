@@ -110,24 +110,4 @@ XFSn sumn cfr vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 * output short during Cf reset
 XSHN outp cfr outn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt pair near mid-rail
 XSHP outp cfr_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-
-* wire load estimates
-Cw_ca_p ca_p vss 20f
-Cw_cb_p cb_p vss 20f
-Cw_oaa_p oaa_p vss 15f
-Cw_oab_p oab_p vss 15f
-Cw_oba_p oba_p vss 15f
-Cw_obb_p obb_p vss 15f
-Cw_cfo_p cfo_p vss 20f
-Cw_sump sump vss 40f
-Cw_gp gp vss 30f
-Cw_ca_n ca_n vss 20f
-Cw_cb_n cb_n vss 20f
-Cw_oaa_n oaa_n vss 15f
-Cw_oab_n oab_n vss 15f
-Cw_oba_n oba_n vss 15f
-Cw_obb_n obb_n vss 15f
-Cw_cfo_n cfo_n vss 20f
-Cw_sumn sumn vss 40f
-Cw_gn gn vss 30f
 .ends sampler

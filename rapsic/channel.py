@@ -8,6 +8,9 @@ COLUMNS = ["sar_p", "sar_n", "sar_s", "valid", "cal_done", "vdiff"]
 SAMPLE_PERIOD = 20e-6
 VALID_DELAY = 15e-6
 
+# tone intervals of the alias bench after window 0: 1 kHz reference, then 48 and 52 kHz
+ALIAS_INTERVALS = {"1": (440e-6, 840e-6), "48": (840e-6, 1140e-6), "52": (1140e-6, 1440e-6)}
+
 
 def edges(time, wave, threshold, rising=True):
     """Times where a logic wave crosses threshold in one direction."""

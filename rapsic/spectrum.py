@@ -17,21 +17,31 @@ def _check_series(times, values):
     return times, values
 
 
-def tone_amplitude(times, values, freq, harmonics=()):
+def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
     """Peak amplitude of a tone of known frequency, by least squares.
 
     The fit holds a constant, the tone and any listed harmonic orders, so
     an offset or a harmonic does not bias the tone even over a part of
-    its period.
+    its period. With even_odd, it also holds an offset and a gain that
+    alternate from sample to sample, as two capacitor sets read in turn
+    give; the samples must then be equally spaced.
     """
     times, values = _check_series(times, values)
     orders = [1, *harmonics]
-    if times.size < 2 * len(orders) + 2:
+    needed = 2 * len(orders) + 1 + (3 if even_odd else 0)
+    if times.size < needed + 1:
         raise ValueError(f"{times.size} samples are too few for {len(orders)} tones and an offset")
     columns = [np.ones_like(times)]
     for order in orders:
         phase = 2 * np.pi * order * freq * times
         columns += [np.sin(phase), np.cos(phase)]
+    if even_odd:
+        steps = np.diff(times)
+        if np.ptp(steps) > 0.01 * steps.mean():
+            raise ValueError("even and odd samples need equally spaced sample times")
+        sign = (-1.0) ** np.round((times - times[0]) / steps.mean())
+        phase = 2 * np.pi * freq * times
+        columns += [sign, sign * np.sin(phase), sign * np.cos(phase)]
     basis = np.column_stack(columns)
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise ValueError("the samples cannot separate the tone from the offset")

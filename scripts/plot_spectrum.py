@@ -13,11 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rapsic.channel import Channel
+from rapsic.channel import ALIAS_INTERVALS, Channel
 from rapsic.noise import window_weight
 from rapsic.spectrum import tone_amplitude
 
-INTERVALS = {"1 kHz": ((440e-6, 1040e-6), 1e3, 1e3), "48 kHz": ((1040e-6, 1600e-6), 48e3, 2e3), "52 kHz": ((1600e-6, 2160e-6), 52e3, 2e3)}
+INTERVALS = {"1 kHz": (ALIAS_INTERVALS["1"], 1e3, 1e3), "48 kHz": (ALIAS_INTERVALS["48"], 48e3, 2e3), "52 kHz": (ALIAS_INTERVALS["52"], 52e3, 2e3)}
 
 
 def spectrum_db(values, full_scale):

@@ -94,3 +94,23 @@ def test_double_null_at_50k():
     assert near / twice == pytest.approx(0.25, rel=0.02)
     with pytest.raises(ValueError):
         ideal_rejection_db(50e3)
+
+
+def test_even_and_odd_samples_with_their_own_gain_and_offset():
+    times = sample_times(1e-3, 17)
+    sign = (-1.0) ** np.arange(17)
+    tone = 0.4 * np.sin(2 * np.pi * 1e3 * times + 0.4)
+    values = tone * (1 + 0.002 * sign) + 0.003 + 0.0003 * sign
+    assert tone_amplitude(times, values, 1e3, even_odd=True) == pytest.approx(0.4, rel=1e-9)
+    assert tone_amplitude(times, 2 * values, 1e3, even_odd=True) == pytest.approx(0.8, rel=1e-9)
+    # a 1 mV alias with a 0.3 mV alternating offset
+    alias = 1e-3 * np.cos(2 * np.pi * 2e3 * times) + 0.0003 * sign
+    assert tone_amplitude(times, alias, 2e3, even_odd=True) == pytest.approx(1e-3, rel=1e-9)
+    assert abs(tone_amplitude(times, alias, 2e3) - 1e-3) > 1e-5
+
+
+def test_even_and_odd_need_equal_spacing():
+    times = sample_times(0, 17)
+    times[5] += 5e-6
+    with pytest.raises(ValueError):
+        tone_amplitude(times, np.sin(2 * np.pi * 1e3 * times), 1e3, even_odd=True)

@@ -13,6 +13,14 @@ Rin_p in_p_src inp 10k
 Rin_n in_n_src inn 10k
 
 * the IP on its own supply branch, and its logic
+* Every cell is included, so a configuration that lists only some of them keeps the rest.
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/gm.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/trimdac.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/phases.spice
+.include $ROOT/cells/sampler.spice
 .include $ROOT/cells/rapsic_core.spice
 Vmeas vdd vdd_ip 0
 Xcore vdd_ip 0 inp inn outp outn iref r_int_oa r_int_ca r_int_ob r_int_cb r_rd_a r_rd_b r_rs_a r_rs_b r_cfr r_cm r_cal r_stb r_trim0 r_trim1 r_trim2 r_trim3 r_trim4 r_half comp_a rapsic_core

@@ -1,0 +1,552 @@
+"""Sampler layout"""
+
+import argparse
+import os
+import struct
+import sys
+import zlib
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+}
+
+# MIM array
+UNIT = 30.47
+PITCH = 35.0
+INSET = (PITCH - UNIT) / 2
+COLUMNS = ["cf", "ca", "cb", "oa", "ob"]
+STRIP = 1.9
+STRIP_VIAS = (0.8, 1.4, 5.0, 5.6, 9.6, 10.2, 14.2, 14.8, 18.8, 19.4, 23.4, 24.0, 28.4, 29.0, 29.6)
+TRACKS = {"cf": 3.0, "cfo": 7.6, "ca": 12.2, "cb": 16.8, "oa": 21.4, "ob": 26.0}
+SPINES = ["sump", "sumn", "cfo_p", "cfo_n", "ca_p", "ca_n", "cb_p", "cb_n",
+          "oaa_p", "oaa_n", "oab_p", "oab_n", "oba_p", "oba_n", "obb_p", "obb_n"]
+SPINE_X0 = 213.0
+SPINE_PITCH = 4.0
+BUS_Y0 = -113.0
+BUS_PITCH = 6.8
+
+# switch rails, bottom up
+RAILS = ["vss", "vdd", "vcmi", "vcmo", "g", "sum", "outp", "outn", "cfr", "cfr_b",
+         "int_oa", "int_ca", "int_ob", "int_cb", "rd_a", "rd_b", "rs_a", "rs_b"]
+RAIL_PITCH = 1.6
+UNUSED_PORTS = ["int_oa_b", "int_ca_b", "int_ob_b", "int_cb_b",
+                "rd_a_b", "rd_b_b", "rs_a_b", "rs_b_b"]
+SD = 0.5  # diffusion between gates, contacted
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Pen:
+    """Draws boxes in a cell through a transformation."""
+
+    def __init__(self, layout, cell, trans=None):
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.DTrans()
+
+    def moved(self, trans):
+        return Pen(self.layout, self.cell, self.trans * trans)
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(shape.transformed(self.trans))
+
+    def square(self, name, cx, cy, size):
+        self.box(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def text(self, name, label, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.layer(name)).insert(db.DText(label, db.DTrans(point.x, point.y)))
+
+
+# via stacks, each cut with its landing pads
+def via1(pen, x, y):
+    pen.square("met1", x, y, 0.32)
+    pen.square("via1", x, y, 0.15)
+    pen.square("met2", x, y, 0.4)
+
+
+def via2(pen, x, y):
+    pen.square("met2", x, y, 0.4)
+    pen.square("via2", x, y, 0.2)
+    pen.square("met3", x, y, 0.5)
+
+
+def via3(pen, x, y):
+    pen.square("met3", x, y, 0.5)
+    pen.square("via3", x, y, 0.2)
+    pen.square("met4", x, y, 0.5)
+
+
+def vertical(pen, layer, x, y1, y2, width=0.4):
+    pen.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def contact_rows(height, margin=0.1, size=0.17, pitch=0.34):
+    count = int((height - 2 * margin - size) / pitch + 1e-9) + 1
+    span = size + (count - 1) * pitch
+    start = snap((height - span) / 2)
+    return [start + k * pitch for k in range(count)], start, start + span
+
+
+def mosfet(pen, x0, y0, flavour, w, l, fingers):
+    """Draws a MOSFET with gates up, sources to a bar below and drains on second metal.
+
+    Returns the points where the gate, drain and source verticals leave the device.
+    """
+    width = snap(w / fingers)
+    length = fingers * l + (fingers + 1) * SD
+    x_end = x0 + length
+    pen.box("diff", x0, y0, x_end, y0 + width)
+
+    # implants and wells
+    select = "psdm" if flavour.startswith("pfet") else "nsdm"
+    pen.box(select, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + width + 0.125)
+    if "lvt" in flavour:
+        pen.box("lvtn", x0 - 0.25, y0 - 0.35, x_end + 0.25, y0 + width + 0.35)
+
+    # gates and their strap
+    strap_low = y0 + width + 0.25
+    strap_high = strap_low + 0.37
+    gate_xs = [x0 + SD + k * (l + SD) for k in range(fingers)]
+    for gx in gate_xs:
+        pen.box("poly", gx, y0 - 0.2, gx + l, strap_high)
+    pen.box("poly", gate_xs[0] - 0.11, strap_low, gate_xs[-1] + l + 0.11, strap_high)
+    contact_y = strap_low + 0.1
+    contact_xs = [gx + l / 2 - 0.085 for gx in gate_xs]
+    for cx in contact_xs:
+        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    pen.box("npc", contact_xs[0] - 0.1, strap_low, contact_xs[-1] + 0.27, strap_high)
+    pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
+    gate_x = x0 - 0.8
+    pen.box("met1", gate_x - 0.16, contact_y - 0.06, contact_xs[-1] + 0.23, contact_y + 0.23)
+    via1(pen, gate_x, contact_y + 0.085)
+
+    # source and drain columns
+    rows, low, high = contact_rows(width)
+    metal_rows, metal_low, metal_high = contact_rows(width, pitch=0.38)
+    low, high = min(low, metal_low), max(high, metal_high)
+    drain_xs = []
+    for column in range(fingers + 1):
+        cx = x0 + SD / 2 + column * (l + SD)
+        for ry in rows:
+            pen.box("licon", cx - 0.085, y0 + ry, cx + 0.085, y0 + ry + 0.17)
+        for ry in metal_rows:
+            pen.box("mcon", cx - 0.085, y0 + ry, cx + 0.085, y0 + ry + 0.17)
+        pen.box("li", cx - 0.085, y0 + low - 0.08, cx + 0.085, y0 + high + 0.08)
+        if column % 2 == 0:
+            pen.box("met1", cx - 0.16, y0 - 0.9, cx + 0.16, y0 + high + 0.06)
+        else:
+            pen.box("met1", cx - 0.16, y0 + low - 0.06, cx + 0.16, y0 + high + 0.06)
+            pen.box("met2", cx - 0.2, y0 + low - 0.06, cx + 0.2, y0 + high + 0.06)
+            vias, _, _ = contact_rows(high - low + 0.12, margin=0.09, size=0.15, pitch=0.35)
+            for vy in vias:
+                pen.box("via1", cx - 0.075, y0 + low - 0.06 + vy, cx + 0.075, y0 + low - 0.06 + vy + 0.15)
+            drain_xs.append(cx)
+    if len(drain_xs) > 1:
+        mid = y0 + width / 2
+        pen.box("met2", drain_xs[0] - 0.2, mid - 0.2, drain_xs[-1] + 0.2, mid + 0.2)
+
+    # source bar
+    source_x = x_end + 0.6
+    pen.box("met1", x0 + SD / 2 - 0.16, y0 - 0.9, source_x + 0.16, y0 - 0.5)
+    via1(pen, source_x, y0 - 0.7)
+
+    return {
+        "g": (gate_x, contact_y + 0.085),
+        "d": (drain_xs[-1], y0 + low - 0.06),
+        "s": (source_x, y0 - 0.7),
+        "x_end": x_end,
+    }
+
+
+def tap_strip(pen, x1, x2, y, kind):
+    """Draws a substrate or well tap strip with first metal over it."""
+    pen.box("tap", x1, y, x2, y + 0.6)
+    pen.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.725)
+    contact_y = y + 0.215
+    count = int((x2 - x1 - 0.4 - 0.17) / 0.5) + 1
+    for k in range(count):
+        cx = x1 + 0.2 + 0.5 * k
+        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    last = x1 + 0.2 + 0.5 * (count - 1)
+    pen.box("li", x1 + 0.12, contact_y - 0.08, last + 0.25, contact_y + 0.25)
+    pen.box("met1", x1, y + 0.1, x2, y + 0.5)
+
+
+def mim_unit(pen, x, y, tie=None):
+    """Draws one MIM unit's capacitor layer and top plate; tie names a side for a dummy's tie to the bottom plate."""
+    pen.box("capm", x, y, x + UNIT, y + UNIT)
+
+    # Contact the top plate along one edge only: Magic counts fourth metal over
+    # the capacitor layer as coupling to the bottom plate, which the capacitor
+    # layer shields in silicon. The stubs land on this strip.
+    pen.box("met4", x + 0.195, y + 0.195, x + STRIP, y + UNIT - 0.195)
+    for vy in STRIP_VIAS:
+        pen.square("via3", x + 1.05, y + vy, 0.2)
+
+    middle = UNIT / 2
+    if tie == "left":
+        pen.box("met4", x - 1.6, y + middle - 1.0, x + 0.5, y + middle + 1.0)
+        via3(pen, x - 1.1, y + middle)
+    elif tie == "top":
+        pen.box("met4", x - 0.5, y + UNIT - 1.0, x + middle + 1.0, y + UNIT + 1.6)
+        via3(pen, x + middle, y + UNIT + 1.1)
+    elif tie == "bottom":
+        pen.box("met4", x - 0.5, y - 1.6, x + middle + 1.0, y + 1.0)
+        via3(pen, x + middle, y - 1.1)
+
+
+def unit_net(column, row):
+    """Net of the top plate of a core unit in the left half; rows 1 and -1 hold the p side."""
+    side = "p" if row in (1, -1) else "n"
+    if column == "cf":
+        return "sump" if side == "p" else "sumn"
+    if column in ("ca", "cb"):
+        return f"{column}_{side}"
+    first = {1: "a", 0: "b", -1: "b", -2: "a"}[row]
+    return f"{column}{first}_{side}"
+
+
+def spine_x(net):
+    return SPINE_X0 + SPINE_PITCH * SPINES.index(net)
+
+
+def bus_y(net):
+    return BUS_Y0 - BUS_PITCH * SPINES.index(net)
+
+
+def draw_array(layout, cell):
+    """Draws the 12 by 6 unit array, its stubs, spines and buses.
+
+    The right half is the left half turned by 180 degrees with the same nets, so
+    every capacitor's units sit symmetrically about the centre, and the n side
+    mirrors the p side about the vertical axis.
+    """
+    top = Pen(layout, cell)
+    stubs = {net: [] for net in SPINES}
+    islands = db.Region()
+    for half in (db.DTrans(), db.DTrans(db.DTrans.R180)):
+        pen = top.moved(half)
+        for column_index in range(-6, 0):
+            for row in range(-3, 3):
+                x = column_index * PITCH + INSET
+                y = row * PITCH + INSET
+                dummy = column_index == -6 or row in (-3, 2)
+                if dummy:
+                    tie = "left" if column_index == -6 else ("top" if row == 2 else "bottom")
+                    mim_unit(pen, x, y, tie)
+                    continue
+                column = COLUMNS[column_index + 5]
+                net = unit_net(column, row)
+                mim_unit(pen, x, y)
+
+                # top plate stub to its spine
+                track = y + TRACKS[column]
+                spine = -spine_x(net)
+                pen.square("via4", x + 1.05, track, 0.8)
+                pen.box("met5", spine - 0.75, track - 1.0, x + 1.8, track + 1.0)
+                pen.square("via4", spine, track, 0.8)
+                stubs[net].append((half * db.DPoint(spine, track)).y)
+
+                if column == "cf":
+                    # output plate: its own third metal, tied up at the left tab
+                    output = "cfo_p" if net == "sump" else "cfo_n"
+                    island = db.DBox(x - 2.2, y - 0.5, x + UNIT + 0.5, y + UNIT + 0.5).transformed(half)
+                    pen.box("met3", x - 2.2, y - 0.5, x + UNIT + 0.5, y + UNIT + 0.5)
+                    islands.insert(island.to_itype(layout.dbu))
+                    track = y + TRACKS["cfo"]
+                    tab = x - 1.4
+                    for dx in (-0.2, 0.2):
+                        for dy in (-0.2, 0.2):
+                            pen.square("via3", tab + dx, track + dy, 0.2)
+                    pen.square("met4", tab, track, 1.4)
+                    pen.square("via4", tab, track, 0.8)
+                    spine = -spine_x(output)
+                    pen.box("met5", spine - 0.75, track - 1.0, tab + 0.75, track + 1.0)
+                    pen.square("via4", spine, track, 0.8)
+                    stubs[output].append((half * db.DPoint(spine, track)).y)
+
+    # bottom plates on vss, with the output plates cut out
+    plane = db.Region(db.DBox(-6 * PITCH, -3 * PITCH, 6 * PITCH, 3 * PITCH).to_itype(layout.dbu))
+    plane -= islands.sized(int(round(1.0 / layout.dbu)))
+    cell.shapes(top.layer("met3")).insert(plane)
+
+    # spines down to their buses, both sides
+    for net in SPINES:
+        x = spine_x(net)
+        y = bus_y(net)
+        highest = max(stubs[net])
+        for side in (-1, 1):
+            top.box("met4", side * x - 0.7, y - 0.7, side * x + 0.7, highest + 0.7)
+            top.square("via4", side * x, y, 0.8)
+        top.box("met5", -x - 0.75, y - 1.0, x + 0.75, y + 1.0)
+
+    # Shield the spines and buses on vss: side by side over hundreds of
+    # microns they would couple one capacitor's node into another's.
+    shield_top = max(max(ys) for ys in stubs.values()) + 4.0
+    shield_bottom = bus_y(SPINES[-1]) - 1.0
+    outer = spine_x(SPINES[-1]) + SPINE_PITCH * 0.75
+    for side in (-1, 1):
+        for k in range(len(SPINES) - 1):
+            x = side * (SPINE_X0 + SPINE_PITCH * (k + 0.5))
+            top.box("met4", x - 0.2, shield_bottom, x + 0.2, shield_top + 0.5)
+        top.box("met4", side * outer - 0.7, shield_bottom, side * outer + 0.7, shield_top + 0.5)
+        top.box("met4", side * (6 * PITCH - 1.3), shield_top - 0.5, side * outer, shield_top + 0.5)
+        via3(top, side * (6 * PITCH - 1.0), shield_top)
+    for k in range(len(SPINES) - 1):
+        y = BUS_Y0 - BUS_PITCH * (k + 0.5)
+        top.box("met5", -outer - 1.0, y - 0.8, outer + 1.0, y + 0.8)
+        for x in (-outer, 0.0, outer):
+            top.square("via4", x, y, 0.8)
+
+
+class Switches:
+    """Places the switch devices of one side, outward from the centre line."""
+
+    def __init__(self, pen, side, base, rail_y, join_y):
+        self.pen = pen
+        self.side = side
+        self.base = base
+        self.rail_y = rail_y
+        self.join_y = join_y
+        self.cursor = 1.6
+        self.groups = {}
+
+    def net(self, name):
+        suffix = {"p": "_p", "n": "_n"}[self.side]
+        if name in ("sum", "g"):
+            return name + self.side
+        if name in ("ca", "cb", "oaa", "oab", "oba", "obb", "cfo"):
+            return name + suffix
+        if name == "out_own":
+            return "outn" if self.side == "p" else "outp"
+        if name == "out_other":
+            return "outp" if self.side == "p" else "outn"
+        return name
+
+    def rail(self, name):
+        key = {"sump": "sum", "sumn": "sum", "gp": "g", "gn": "g"}.get(name, name)
+        return self.rail_y[key]
+
+    def device(self, flavour, w, l, fingers, gate, drain, source, group=None, gap=1.0):
+        x0 = self.cursor + 1.2
+        pins = mosfet(self.pen, x0, self.base, flavour, w, l, fingers)
+        self.cursor = pins["x_end"] + 1.4 + gap
+        for terminal, net in (("g", gate), ("s", source)):
+            x, y = pins[terminal]
+            target = self.rail(self.net(net))
+            vertical(self.pen, "met2", x, y, target)
+            via2(self.pen, x, target)
+        x, y = pins["d"]
+        drain_net = self.net(drain)
+        if group:
+            vertical(self.pen, "met2", x, y, self.join_y)
+            self.groups.setdefault(group, []).append(x)
+            if drain_net in ("sump", "sumn"):
+                via2(self.pen, x, self.rail(drain_net))
+        else:
+            target = self.rail(drain_net)
+            vertical(self.pen, "met2", x, y, target)
+            via2(self.pen, x, target)
+        return pins
+
+    def space(self, gap):
+        self.cursor += gap
+
+
+def draw_switches(layout, cell):
+    """Draws both switch banks, the rail band and the drops to the buses."""
+    join_y = bus_y(SPINES[-1]) - 4.0
+    band_top = join_y - 1.2
+    band_low = band_top - RAIL_PITCH * len(RAILS)
+    base = band_low - 7.0
+    rail_y = {name: band_low + RAIL_PITCH * (k + 0.5) for k, name in enumerate(RAILS)}
+    top = Pen(layout, cell)
+
+    ends = {}
+    pfet_end = 0.0
+    for side, trans in (("p", db.DTrans(db.DTrans.M90)), ("n", db.DTrans())):
+        pen = top.moved(trans)
+        bank = Switches(pen, side, base, rail_y, join_y)
+
+        # Cf reset and output short, p type, in one well across the centre.
+        # Each side draws half of the output short, so the banks mirror; LVS
+        # merges the two parallel halves.
+        bank.device("pfet_01v8_lvt", 20, 0.35, 4, "cfr_b", "out_other", "out_own")
+        bank.device("pfet_01v8_lvt", 40, 0.35, 8, "cfr", "cfo", "out_own", group="cfo")
+        bank.device("pfet_01v8_lvt", 8, 0.35, 2, "cfr_b", "cfo", "vcmo", group="cfo")
+        pfet_end = bank.cursor
+        bank.space(2.0)
+        tap_start = bank.cursor
+        bank.device("nfet_01v8_lvt", 10, 0.15, 2, "cfr_b", "cfo", "out_own", group="cfo")
+        bank.device("nfet_01v8_lvt", 2, 0.15, 1, "cfr", "cfo", "vcmo", group="cfo")
+        bank.device("nfet_01v8_lvt", 5, 0.15, 1, "cfr", "out_other", "out_own")
+        bank.device("nfet_01v8", 2, 0.15, 1, "cfr", "sum", "vcmi", group="sum", gap=3.0)
+
+        # integrate, read and reset switches of each capacitor
+        for capacitor, integrate, read, reset in (
+            ("ca", "int_ca", "rd_a", "rs_a"),
+            ("cb", "int_cb", "rd_b", "rs_b"),
+            ("oaa", "int_oa", "rd_b", "rs_a"),
+            ("oab", "int_oa", "rd_a", "rs_a"),
+            ("oba", "int_ob", "rd_a", "rs_b"),
+            ("obb", "int_ob", "rd_b", "rs_b"),
+        ):
+            bank.device("nfet_01v8_lvt", 2, 0.15, 1, integrate, capacitor, "g", group=capacitor)
+            bank.device("nfet_01v8_lvt", 4, 0.15, 1, read, capacitor, "sum", group=capacitor)
+            bank.device("nfet_01v8", 1, 0.15, 1, reset, capacitor, "vcmi", group=capacitor, gap=3.0)
+        end = bank.cursor
+
+        # substrate taps and their tie to the vss rail
+        tap_strip(pen, tap_start, end, base - 2.2, "p")
+        tie_x = end - 0.4
+        via1(pen, tie_x, base - 1.9)
+        vertical(pen, "met2", tie_x, base - 1.9, rail_y["vss"])
+        via2(pen, tie_x, rail_y["vss"])
+
+        # joins above the band and drops to the buses
+        for group, xs in bank.groups.items():
+            pen.box("met2", min(xs) - 0.2, join_y - 0.2, max(xs) + 0.2, join_y + 0.2)
+            centre = xs[len(xs) // 2]
+            net = bank.net(group)
+            via2(pen, centre, join_y)
+            via3(pen, centre, join_y)
+            pen.box("met4", centre - 0.7, join_y - 0.25, centre + 0.7, bus_y(net) + 0.7)
+            pen.square("via4", centre, bus_y(net), 0.8)
+        ends[side] = end
+
+    # n well and its tap across the centre
+    top.box("nwell", -pfet_end - 0.2, base - 2.6, pfet_end + 0.2, base + 5.4)
+    tap_strip(top, -pfet_end + 0.6, pfet_end - 0.6, base - 2.2, "n")
+    via1(top, 0.0, base - 1.9)
+    vertical(top, "met2", 0.0, base - 1.9, rail_y["vdd"])
+    via2(top, 0.0, rail_y["vdd"])
+
+    # rail band
+    half = max(ends.values()) + 1.0
+    for name, y in rail_y.items():
+        if name in ("g", "sum"):
+            top.box("met3", -half, y - 0.4, -0.6, y + 0.4)
+            top.box("met3", 0.6, y - 0.4, half, y + 0.4)
+            port(top, name + "p", -half + 0.5, y)
+            port(top, name + "n", half - 0.5, y)
+        else:
+            top.box("met3", -half, y - 0.4, half, y + 0.4)
+            port(top, name, -half + 0.5, y)
+
+    # ports with no device in this cell
+    for name in UNUSED_PORTS:
+        y = rail_y[name[:-2]]
+        top.box("met3", -half - 3.0, y - 0.4, -half - 1.0, y + 0.4)
+        port(top, name, -half - 2.0, y)
+
+    # vss rail up to the bottom plates
+    via3(top, 0.0, rail_y["vss"])
+    top.box("met4", -0.7, rail_y["vss"] - 0.25, 0.7, -3 * PITCH + 0.6)
+    via3(top, 0.0, -3 * PITCH + 0.4)
+
+
+def port(pen, name, x, y):
+    pen.square("met3.pin", x, y, 0.4)
+    pen.text("met3.pin", name, x, y)
+    pen.text("met3.label", name, x, y)
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sampler")
+    draw_array(layout, cell)
+    draw_switches(layout, cell)
+    return layout, cell
+
+
+def write_png(layout_path, png_path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(layout_path, True)
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+
+    # show the capacitor, routing and device layers only
+    shown = {"capm", "met3", "met4", "met5", "met2", "met1", "diff", "poly", "nwell"}
+    numbers = {LAYERS[name] for name in shown}
+    for node in view.each_layer():
+        node.visible = (node.source_layer, node.source_datatype) in numbers
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png_path, 1000, 700)
+    stamp_png(png_path, "Generated by make layout-image (layout/sampler.py --png) from the sampler GDS")
+
+
+def stamp_png(path, comment):
+    """Adds a text chunk naming the command that made the picture."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    payload = b"Comment\0" + comment.encode("latin-1")
+    chunk = struct.pack(">I", len(payload)) + b"tEXt" + payload
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + payload) & 0xFFFFFFFF)
+    header_end = 8 + 25
+    with open(path, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the sampler layout")
+    parser.add_argument("--gds", default="build/layout/sampler.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+
+    print("drawing sampler")
+    layout, cell = build()
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    box = cell.dbbox()
+    print(f"wrote {args.gds}: {box.width():.1f} x {box.height():.1f} um")
+    if args.png:
+        write_png(args.gds, args.png)
+        print(f"wrote {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,6 +30,13 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **No model for the lvt PMOS switches.** pfet_01v8_lvt has no bin under L = 0.35 um. The mid-rail switches now use L = 0.35 um at twice the width.
 
+## Sampler layout
+
+- **Contact spacing.** The first DRC run failed KLayout's ct.2 and Magic's mcon.2 (about 2,900 errors), because the mcon contacts sat at the 0.34 um licon pitch. The mcon contacts now have their own 0.38 um pitch.
+- **Top plate read as a second capacitor.** With the MIM top plate covered in met4, Magic counted met4 over capm as met4-to-met3 coupling, 83 fF per unit in a one-unit probe, which would have added 4.4% to each Cf although capm shields it in silicon. The top plate is now contacted through a 1.7 um met4 strip, and the coupling between sum and cfo fell from 337.6 to 45.6 fF.
+- **Coupling between capacitors.** Parallel spines and buses coupled the nodes of different capacitors by up to 60 fF. Grounded shields and a wider pitch brought every such coupling to 27 fF or less.
+- **Gain read 6% low on the extracted array.** With the drawn sampler the alias bench read a gain of 3.71 at tt against 3.96 on the schematic, and a DC input showed only 0.8% between the two. The held samples alternate by about 0.3 mV, because the samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF). The 400 us reference interval is shorter than a period, so the fit's second and third harmonic terms were ill-conditioned and followed that pattern. The fit now drops the harmonic terms and carries an offset and a gain that alternate between even and odd samples, and reads 3.92 on the extracted array (a bisection on the extracted netlist, runs of the alias deck at tt not kept).
+
 ## Comparator
 
 - **Residual offset of 7.2 mV at ff_hot.** On the worst seed the comparator called outputs of -2.2 and -5.3 mV positive, so the search lost its two last bits. The 2/0.15 um latch devices carried most of the mismatch. They are now 4/1 um and the input pair 16/2 um, and the residual is 3.6 mV at ff_hot, 2.7 mV at tt and 1.8 mV at ss_cold.
