@@ -20,9 +20,15 @@ XRN xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 XRDP dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clears the pair's drains, no memory between strobes
 XRDN dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* buffers, so the latch's state never loads xp and xn unequally
+* Without them each NAND's input capacitance follows the stored decision, which gave 4.5 mV of
+* hysteresis at tt and 7.3 mV at ff_hot.
+XBP xp vss vss vdd vdd xp_buf sky130_fd_sc_hd__buf_1
+XBN xn vss vss vdd vdd xn_buf sky130_fd_sc_hd__buf_1
+
 * SR latch holds the decision through precharge
-XLS xp qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
-XLR xn q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
+XLS xp_buf qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+XLR xn_buf q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 
 * wire load estimates
 Cw_xp xp vss 5f

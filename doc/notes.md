@@ -41,6 +41,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Residual offset of 7.2 mV at ff_hot.** On the worst seed the comparator called outputs of -2.2 and -5.3 mV positive, so the search lost its two last bits. The 2/0.15 um latch devices carried most of the mismatch. They are now 4/1 um and the input pair 16/2 um, and the residual is 3.6 mV at ff_hot, 2.7 mV at tt and 1.8 mV at ss_cold.
 
+- **Hysteresis of 4.5 mV at tt and 7.8 mV at ff_hot.** The comparator_offset bench ramps the input up and down in one run, and the two trip points differed by that much (1.6 mV at ss_cold). Each NAND of the SR latch loaded xp or xn with an input capacitance that followed the stored decision. Kit buffers now sit between xp, xn and the latch, and the hysteresis is under the bench's 0.08 mV step at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml comparator_offset`).
+
 ## Logic and phase drivers
 
 - **Unknown registers after reset.** With rst_n low from time zero Icarus never saw a falling reset edge. rst_n is buffered through always_comb, which runs once at time zero.
@@ -49,5 +51,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **26 s per 52 us of simulation.** The first phase driver used inv_2 drivers and buffered complements (276 transistors). It now uses inv_1 drivers with the complement from the gating NAND (158 transistors), 9.7 s per 52 us.
 
 ## Testbenches
+
+- **Trip points lost on the ramp's flat steps.** The comparator_offset post script required a strictly rising input and failed on the settling segments. It now splits the run at the highest input.
+- **Chatter at the threshold.** The buffered comparator flips over about three strobes at its threshold. Flips within 10 strobes count as one crossing, and wider chatter fails the run.
 
 - **The calibrate bench lost its logic in a fresh clone.** ngspice lower-cases the deck, so the absolute path to the logic's compiled image broke in a folder with capitals, and the logic never ran. The bench now copies the image beside its deck and names it by a relative path.
