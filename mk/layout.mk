@@ -15,3 +15,9 @@ layout-image: layout/sampler.py
 
 # sign-off reads the drawn sampler
 signoff: layout
+
+# capacitor totals and ratio errors of the extracted array
+.PHONY: sampler-caps
+sampler-caps: layout
+	signoff extract signoff/sampler.toml sampler
+	python3 scripts/sampler_caps.py build/extracted/sampler.spice

@@ -83,7 +83,11 @@ def capacitor_totals(units, wiring):
             mim = sum(value for a, b, value in units if (a, b) == (top, bottom))
             if mim == 0:
                 raise ValueError(f"no MIM unit between {top} and {bottom}")
-            wire = sum(value for a, b, value in wiring if top in (a, b) and a != b)
+            # a grounded capacitor counts everything on its top plate, a floating one only what lies across its plates
+            if bottom == "vss":
+                wire = sum(value for a, b, value in wiring if top in (a, b) and a != b)
+            else:
+                wire = sum(value for a, b, value in wiring if {a, b} == {top, bottom})
             totals[f"{name}_{side}"] = {"top": top, "mim": mim, "wiring": wire, "total": mim + wire}
     return totals
 

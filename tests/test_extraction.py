@@ -35,6 +35,8 @@ def test_totals_and_half_error():
     assert totals["CA_p"]["mim"] == pytest.approx(4 * UNIT)
     assert totals["OAA_p"]["wiring"] == pytest.approx(37.5e-15)
     assert totals["CF_n"]["top"] == "sumn"
+    floating = capacitor_totals(*parse_extracted(netlist(extra=[("sump", "cfo_p", "45f"), ("sump", "vss", "200f")])))
+    assert floating["CF_p"]["wiring"] == pytest.approx(45e-15)
     (halves, pair), (sides, side_pair) = worst_ratios(totals)
     assert halves == pytest.approx(37.5e-15 / (2 * UNIT + 18.75e-15), rel=1e-6)
     assert pair == "OAA_p/OAB_p"
