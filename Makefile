@@ -5,14 +5,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all main test setup pytest signoff pending offset-seeds review cpu-rate clean
+.PHONY: all main test setup pytest signoff pending mismatch review cpu-rate clean
 
 all: main
 
 include mk/rtl.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 # main job: the whole IP at tt with a 1 kHz and a 48 kHz tone
-main: setup rtl
+main: setup rtl layout
 	$(SIGNOFF) sim signoff/rapsic.toml alias --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/rapsic.sim.alias/spec/alias/tt build/plots/spectrum_tt.png
 
@@ -24,27 +26,37 @@ test: setup rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# every configuration, whole
+# every configuration, whole, side by side
 signoff: rtl
+	@mkdir -p build/logs
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "== $(SIGNOFF) run $$config, log in build/logs/$$name.log"; \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/logs/$$name.log; \
+		code=$$(cat build/logs/$$name.status 2>/dev/null || echo missing); \
+		echo "== exit status $$code"; \
+		[ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# worst of 40 mismatch seeds at ss_cold, recorded for the calibrate bench
-offset-seeds: rtl
-	$(PYTHON) scripts/offset_seeds.py --corner ss_cold --samples 40 --out tests/cases/worst_seed.toml
+# offset, comparator offset and DAC step of 40 mismatch seeds at ss_cold, with the worst seed for the calibrate bench
+mismatch: rtl layout
+	$(PYTHON) scripts/mismatch.py --corner ss_cold --samples 40 --out-record tests/cases/mismatch_ss_cold.toml --out-worst tests/cases/worst_seed.toml
 
 # runs that the design review asks for, outside CI
-review: rtl
+review: rtl layout
 	$(PYTHON) scripts/review.py
 
 # CPU time of a full-channel transient per simulated ms
-cpu-rate: rtl
+cpu-rate: rtl layout
 	$(PYTHON) scripts/cpu_rate.py
 
 clean:

@@ -88,6 +88,9 @@ ectl ectl 0 vol='v(xota.vbn) + (v(outp) + v(outn))/2 - v(vcmo)'
 rctl ectl ectll {path}
 lctl ectll xota.ctrl 1e12
 
+* guide the transient's first operating point, where the CMFB node has no DC path
+.nodeset v(xota.ctrl)=0.6
+
 .save v(xp) v(xn) v(outp) v(outn) v(sump) v(sumn) i(vprp) i(vprn) v(xota.tail) v(xota.ctrl) v(trimp) v(trimn) v(vdd)
 
 .control

@@ -11,19 +11,48 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rapsic.channel import Channel
 from rapsic.spectrum import thd_db
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
-vdd = float(os.environ["SIGNOFF_VDD"])
-print("reading the held samples")
-channel = Channel(run / "channel.txt", vdd)
-start = channel.window0 + 440e-6
+TARGET_VPP = 0.8
+TOLERANCE = 0.05
+TONE_START = 600e-6
+SAMPLES = 50
 
-# one whole period of 1 kHz, after the filter has settled
-times, values = channel.between(start, start + 1100e-6, guard=3)
-if times.size < 50:
-    raise SystemExit(f"only {times.size} samples after the tone settled")
-values = values[:50]
-peak_to_peak = 2 * np.sqrt(2) * np.std(values)
-print(f"out_vpp = {peak_to_peak:.4f}")
-if not 0.72 <= peak_to_peak <= 0.88:
-    raise SystemExit(f"output swing {peak_to_peak:.3f} Vpp is not the 0.8 Vpp the row needs")
-print(f"thd_db = {thd_db(values, 50e3, 1e3, harmonics=9):.2f}")
+
+def swing_vpp(values):
+    """Peak-to-peak swing of a sine from the RMS of whole periods of its samples."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 8 or not np.all(np.isfinite(values)):
+        raise ValueError("the swing needs at least 8 finite samples")
+    return float(2 * np.sqrt(2) * np.std(values))
+
+
+def check_swing(vpp, target=TARGET_VPP, tolerance=TOLERANCE):
+    """Refuse a swing outside target within the relative tolerance."""
+    if not abs(vpp - target) <= tolerance * target:
+        raise ValueError(f"output swing {vpp:.3f} Vpp is not the {target} Vpp +-{tolerance:.0%} the row needs")
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print("reading the held samples")
+    channel = Channel(run / "channel.txt", vdd)
+    start = channel.window0 + TONE_START
+
+    # take one whole period of 1 kHz after the filter has settled
+    times, values = channel.between(start, start + 1100e-6, guard=3)
+    if times.size < SAMPLES:
+        raise SystemExit(f"only {times.size} samples after the tone settled")
+    values = values[:SAMPLES]
+
+    # check the swing before judging distortion
+    peak_to_peak = swing_vpp(values)
+    print(f"out_vpp = {peak_to_peak:.4f}")
+    try:
+        check_swing(peak_to_peak)
+    except ValueError as error:
+        raise SystemExit(str(error))
+    print(f"thd_db = {thd_db(values, 50e3, 1e3, harmonics=9):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -6,11 +6,23 @@ Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
 Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
 .param t_w0=17u
 
-* 1 kHz after calibration, sized for 0.8 Vpp at the output with each corner's expected gain
-* (3.3 at 1.62 V, 4.0 at 1.8 V, 5.0 at 1.98 V); the post script checks the amplitude it got
-.param amp={vdd < 1.7 ? 0.1212 : (vdd > 1.9 ? 0.08 : 0.1)}
-.param t_on={t_w0+440u} t_end={t_w0+1520u}
-Bdiff vdiff 0 V=(time >= t_on) ? amp*sin(2*pi*1e3*(time-t_on)) : 0
+* gain probe after calibration: +probe in windows 44 to 51, -probe in windows 52 to 59
+* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 24, 25 and 28, 29
+* hold probe windows only.
+.param probe=0.08 edge=50n
+.param t_plus={t_w0+440u} t_minus={t_w0+520u} t_on={t_w0+600u} t_end={t_w0+1680u}
+Vprobe vprobe 0 PWL(0 0 {t_plus-edge} 0 {t_plus+edge} {probe} {t_minus-edge} {probe}
++ {t_minus+edge} {-probe} {t_on-edge} {-probe} {t_on+edge} 0)
+.csparam probe={probe}
+.csparam t_read_plus1={t_w0+16u+24*20u+3u}
+.csparam t_read_plus2={t_w0+16u+25*20u+3u}
+.csparam t_read_minus1={t_w0+16u+28*20u+3u}
+.csparam t_read_minus2={t_w0+16u+29*20u+3u}
+.csparam t_pause={t_on-0.5u}
+
+* 1 kHz tone at the amplitude that Vamp holds, set from the probe for 0.8 Vpp at the output
+Vamp vamp 0 0
+Bdiff vdiff 0 V=v(vprobe) + ((time >= t_on) ? v(vamp)*sin(2*pi*1e3*(time-t_on)) : 0)
 Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
 Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 
@@ -19,7 +31,28 @@ Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 .tran 0.1u {t_end} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
+* pause after the probe
+stop when time = $&t_pause
 run
+
+* read the held gain
+* No name below is set before, so a failed meas leaves it undefined: the lines that use it fail and
+* Vamp stays at 0, which the post script refuses.
+let held = v(sar_p) - v(sar_n)
+meas tran held_plus1 find held at=$&t_read_plus1
+meas tran held_plus2 find held at=$&t_read_plus2
+meas tran held_minus1 find held at=$&t_read_minus1
+meas tran held_minus2 find held at=$&t_read_minus2
+unlet held
+let probe_gain = (held_plus1 + held_plus2 - held_minus1 - held_minus2) / (4 * probe)
+echo "probe_gain = $&probe_gain"
+
+* set the tone for 0.4 V peak and go on
+let tone_amp = 0.4 / probe_gain
+echo "tone_amp_v = $&tone_amp"
+alter vamp dc = $&tone_amp
+resume
+
 linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .endc

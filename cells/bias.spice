@@ -13,15 +13,17 @@ XMOR o_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMD ib_dac iref c_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDR c_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* VCMI, 4 uA into about 166 kOhm
+* VCMI, 4 uA into about 150 kOhm
 * VCMI follows the poly sheet resistance rather than VDD: high where the pairs' VSG is high (ss, cold) and low
 * where it is low (ff, hot), which keeps the transconductor's input pair out of triode at ff_hot.
+* Process and poly do not track, so the crossings of the two bound it: fast hot devices with high
+* resistors leave the transconductor's pair the least V_SD, slow cold devices with low resistors its sinks.
 XMV vref_p iref v_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 copy into the PMOS diode below
 XMVR v_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XPD vref_p vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same L as its mirror for the 4:1 ratio
 XPV vcmi vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the diode
-XRV1 vcmi rv1 vss sky130_fd_pr__res_high_po w=0.35 l=83 $ two segments of 83 um, 0.55 V at tt
-XRV2 rv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+XRV1 vcmi rv1 vss sky130_fd_pr__res_high_po w=0.35 l=75 $ two segments of 75 um, 0.50 V at tt; 83 um gave -55 dBc THD with fast devices and high resistors, 70 um -58 dBc with slow devices and low ones
+XRV2 rv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * VCMIN and VCMO, a string of 18 units of 20 kOhm: VCMIN at 6, VCMO at 9
 XS1 vss s1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 360 kOhm in all, 5 uA at 1.8 V, so Cf resets barely move VCMO

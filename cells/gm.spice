@@ -26,14 +26,14 @@ XMP outn gate_p src_p src_p sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6
 XMN outp gate_n src_n src_n sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=88.6 pd=88.6
 
 * degeneration, R = 2/Gm - 2/gm for Gm = 1.5 uS
-XR1 src_p r1 vdd sky130_fd_pr__res_high_po w=0.35 l=136 $ eight segments of 136 kOhm, 1.09 MOhm with 2/gm of the pair
-XR2 r1 r2 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR3 r2 r3 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR4 r3 r4 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR5 r4 r5 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR6 r5 r6 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR7 r6 r7 vdd sky130_fd_pr__res_high_po w=0.35 l=136
-XR8 r7 src_n vdd sky130_fd_pr__res_high_po w=0.35 l=136
+XR1 src_p r1 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5 $ eight segments of 130.5 kOhm, 1.04 MOhm; 4% under 2/Gm - 2/gm so the gain stays inside 3.0 to 5.6 at the passive crossings
+XR2 r1 r2 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR3 r2 r3 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR4 r3 r4 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR5 r4 r5 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR6 r5 r6 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR7 r6 r7 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
+XR8 r7 src_n vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
 
 * fixed sinks, long and degenerated for flicker, 3/4 of the tail current
 XKP1 outp sink_bias sink_p1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four in series make L = 80 um for flicker, the kit's longest is 20

@@ -12,6 +12,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Tail 15 mV under the 0.2 V budget at ss_cold.** The 8 um pair needs more VSG. The tail degeneration was cut to 330 kOhm, which leaves the tail device 0.185 V and the whole tail 0.35 V, at a cost of about 4 uV of noise.
 - **Open-loop common-mode imbalance of 87 nA.** The sensing pair's current came from a mirror with a different drain voltage than the tails. Matching the degeneration drop of every PMOS source to the reference diode brought it under 10 nA.
 
+- **Gain of 2.95 at fast transistors with high resistors and capacitors.** The range crossing at 1.62 V and 70 C (`make crossings`) puts the high resistor and capacitor corners, and their temperature rise, against fast devices, and the gain fell under the row's 3.0. The gain spread 2.95 to 5.28 over the crossings, a ratio of 1.80 against the row's 1.87. The eight degeneration segments went from 136 to 130.5 um, 4% under 2/Gm - 2/gm, which centres the spread at 3.04 to 5.39 with 4.05 at tt (scratch runs of the alias bench at each corner and crossing).
+
 ## OTA
 
 - **Folding sinks with 0.04 V of V_DS margin.** The NMOS cascode gate was low. The cascode diode was lengthened to L = 14 um, which puts the folding nodes at 0.41 V.
@@ -25,6 +27,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **VCMI at 0.605 V at ff_hot.** A VDD divider put VCMI high exactly where the transconductor's pair has the least VSG, so its drains came within 0.2 V of its sources. VCMI is now 4 uA into a res_high_po string, 0.55 V at tt, 0.57 V at ss_cold and 0.49 V at ff_hot.
 - **Output common mode still moving at 226 us at ss_cold.** Each Cf reset dumps the output common-mode error into VCMO, whose 3.6 MOhm string (0.9 MOhm source) let it sag 20 mV, and the OTA's CMFB chased it. The VCMIN and VCMO string is now 360 kOhm, and start-up settles in 105 us at every corner.
+
+- **THD of -55.5 dBc at fast transistors with high resistors.** VCMI follows the poly resistance, while the transconductor pair's source follows the devices. The sign-off corners always pair slow devices with high resistors, which hid the crossing: fast, hot devices with high resistors put VCMI at 0.64 V against a pair source of 0.93 V, so the pair kept 0.11 V of V_SD at the input peak. A lower VCMI string trades this crossing against slow devices with low resistors, where the sinks run out of headroom: 83 um segments gave -54.9 and -67.3 dBc at the two crossings, 75 um -61.3 and -62.8 dBc, 70 um -62.7 and -57.7 dBc. The string is now two 75 um segments (0.50 V at tt), which with the shorter degeneration gives -61.4 dBc at both fast crossings and -63.4 dBc at slow devices with low passives (scratch runs of the thd bench). A VCMI that tracks the pair's threshold would widen this margin and is the next change to the bias.
 
 ## Sampler
 
@@ -51,6 +55,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **26 s per 52 us of simulation.** The first phase driver used inv_2 drivers and buffered complements (276 transistors). It now uses inv_1 drivers with the complement from the gating NAND (158 transistors), 9.7 s per 52 us.
 
 ## Testbenches
+
+- **THD bench refused its own run at a crossing.** It chose the input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp. After calibration the bench now puts a plus and minus 80 mV probe on the input, reads the held gain from two samples of each sign (which cancels the residual offset), and sets the tone for 0.8 Vpp in the same run (`stop when`, `alter`, `resume`). It reaches 0.798 to 0.801 Vpp at every corner and crossing.
+- **ota_loop voided at some corners.** Its common-mode step transient starts from an operating point in which the CMFB node has no DC path, and a few netlists failed at the first time point ("timestep too small" at trimp). A nodeset on the CMFB node now guides that first point and leaves the solution alone.
 
 - **Trip points lost on the ramp's flat steps.** The comparator_offset post script required a strictly rising input and failed on the settling segments. It now splits the run at the highest input.
 - **Chatter at the threshold.** The buffered comparator flips over about three strobes at its threshold. Flips within 10 strobes count as one crossing, and wider chatter fails the run.
