@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - fatal
      - With pfet_01v8 pairs the transconductor's tail has 0.11 V at ss_cold and the THD peak, and the OTA's tail 40 mV.
      - pfet_01v8_lvt input pairs with bulks on sources.
-     - ``r2_headroom`` at ss_cold with inp at 0.661 V: the least tail device V_SD is 0.185 V, 15 mV under the 0.2 V budget, with 0.354 V across the whole degenerated tail. The thd row at ss_cold is met at -69.3 dBc (``signoff run``). OTA tail V_SD at least 0.57 V in every half-window (``r3_ota_phases``).
+     - ``r2_headroom`` at ss_cold with inp at 0.661 V: the least tail device V_SD is 0.185 V, 15 mV under the 0.2 V budget, with 0.354 V across the whole degenerated tail. The thd row at ss_cold is met at -69.3 dBc (``signoff run``). OTA tail V_SD at least 0.625 V in every half-window (``r3_ota_phases``). The r2_headroom figures were rerun on this revision and are unchanged.
    * - R3
      - serious
      - Resetting Cf with the loop closed puts the OTA input at VCMO for half of every even window.
      - Cf is reset with the loop open, inputs held at VCMI, outputs shorted.
-     - ``r3_ota_phases``, a whole-channel transient at ss_cold over four windows of calibration with a full-scale tone on the pins: OTA input common mode 0.525 to 0.591 V and tail V_SD at least 0.572 V in every half-window.
+     - ``r3_ota_phases``, a whole-channel transient at ss_cold over four windows of calibration with a full-scale tone on the pins: OTA input common mode 0.478 to 0.535 V and tail V_SD at least 0.625 V in every half-window, with VCMI lowered for the range crossings (rerun on this revision).
    * - R4
      - serious
      - A transmission gate across the pins as the calibration short leaks a live input into the trim.
@@ -76,9 +76,64 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - serious
      - The rejection rows read the schematic array, though the specification asks for the extracted one. A miswired unit or unequal halves in the layout could fall below 30 dB while both rows pass.
      - The sampler is drawn, extracted and put back into the rejection benches, and gets a configuration of kind analog for DRC and LVS.
-     - Not built yet: the sampler layout and its configuration stand in signoff/pending.
+     - The sampler is drawn by layout/sampler.py and every channel bench simulates its extraction. ``signoff run signoff/sampler.toml``: DRC and LVS pass, and the rejection row is met on the extracted array at tt, ss_cold and ff_hot (REJ_SAMPLER).
    * - S2
      - serious
      - Slow OTA noise reaches each sample with gain 1 + Cread/Cf = 3 because Cf is reset with the loop open, so an OTA part taken in hold is a third of the truth.
      - The OTA part of the noise figure is taken in the readout configuration with Cread connected, 1 Hz to 25 kHz.
      - ``noise`` bench: OTA part 39.3 uV in readout at tt, total 166.8 uV (``signoff run``).
+
+Review of the first landing and of the remaining plan
+------------------------------------------------------
+
+The first landing was read against the specification, and the remaining plan by one reviewer who had no part in it. The table keeps the faults they showed, with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - T1
+     - serious
+     - The trim DAC's binary sources carried m= without mult=, and the PDK scales each mismatch draw by 1/sqrt(w l mult), so the 16-unit source had the spread of one unit and one draw for all its copies.
+     - Every multiplied device in cells/ (and in the benches) carries mult equal to m.
+     - ``dac_step`` on 40 seeds at ss_cold (``make mismatch``): bit 4 spreads 2.05% and bit 0 3.09%. About 2.0% is common to every bit and follows the OTA tail current through the input pair's gm. Without it bit 4 spreads 0.62% against 2.45% for bit 0, a ratio of 0.25, as one sixteenth of the area gives.
+   * - T2
+     - minor
+     - The alias bench printed the measured rejection but never the formula it must be checked against.
+     - The bench prints sinc(f 10 us) cos^2(pi f 10 us) against 1 kHz for each tone (51.66 dB at 48 kHz, 52.35 dB at 52 kHz) and the measured difference.
+     - ``tests/test_spectrum.py::test_ideal_rejection_of_the_formula`` pins 48, 52 and 40 kHz (22.81 dB), and ``test_double_null_at_50k`` the double null. ALIAS_FORMULA
+   * - T3
+     - serious
+     - The THD bench chose its input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp and the bench refused its own run.
+     - After calibration the bench puts a plus and minus 80 mV probe on the input, reads the held gain, and sets the tone for 0.8 Vpp in the same ngspice run. The post script refuses a swing outside 0.8 Vpp plus or minus 5%.
+     - THD_SWING
+   * - T4
+     - minor
+     - requirements.txt named its packages without versions, so a fresh machine could install releases the tests never saw.
+     - numpy, matplotlib and pytest are pinned to the versions that CI installs and runs.
+     - .ci/run on a clean clone.
+   * - V1
+     - fatal
+     - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
+     - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 400, 300 and 300 us (the reference fit now carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
+     - CI_TIME
+   * - V2
+     - fatal
+     - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.
+     - The sampler is placed last in rapsic_core. The mismatch record and the worst seed were regenerated from one ``make mismatch`` run after the mult fix, the layout and the last cell change.
+     - The calibrate bench's own guard at ss_cold in ``signoff run``: GUARD
+   * - V3
+     - serious
+     - A slip in the drawn sampler's schematic never reaches the simulation, a unit moved between overlap halves keeps the double null, and a crash is no catch.
+     - The circuit fault is a one-digit slip in the transconductor's tail degeneration, which moves the printed noise figure past its row. The layout fault wires one overlap unit to the other half of its pair, which LVS refuses.
+     - ``signoff run``: FAULTS
+   * - V4
+     - serious
+     - The sampler's own configuration lists the sampler alone, while the channel decks included rapsic_core only, so the other cells were undefined there.
+     - benches/common/channel.inc includes every cell. Signoff drops the listed cells' includes and supplies their netlists, and the calibrate command takes every cell from the sign-off netlist alone.
+     - ``signoff run signoff/sampler.toml``: SIGNOFF PASS, with the rejection row read on the extraction.
