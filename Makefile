@@ -28,7 +28,7 @@ pytest:
 
 # every configuration, whole, side by side
 signoff: rtl
-	@mkdir -p build/logs
+	@rm -rf build/logs && mkdir -p build/logs
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config, log in build/logs/$$name.log"; \

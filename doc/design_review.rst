@@ -16,12 +16,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - fatal
      - At Gm = 1.0 uS and Cf = 5 pF the degeneration resistor, the tails and the sinks each add 90 to 130 uV through the sample window, so the transconductor alone exceeds the noise row before flicker and the OTA.
      - Gm 1.5 uS with Cf and the array 1.5 times larger, degenerated tails and sinks, sinks of L = 80 um (four 20 um devices in series). Sampled noise is printed beside the figure.
-     - ``noise`` bench, transconductor part weighted by abs(W)^2/Cf^2 from 1 Hz to 1 MHz with a per-device breakdown in its post log: 162.1 uV at tt, 7 uV over the 155 uV the review set, after the pair and the sinks were resized for THD at ff_hot. The noise row is met at 166.8 uV (``signoff run``).
+     - ``noise`` bench, transconductor part weighted by abs(W)^2/Cf^2 from 1 Hz to 1 MHz with a per-device breakdown in its post log: 162.4 uV at tt, 7 uV over the 155 uV the review set, after the pair and the sinks were resized for THD at ff_hot. The noise row is met at 167.5 uV (``signoff run``).
    * - R2
      - fatal
      - With pfet_01v8 pairs the transconductor's tail has 0.11 V at ss_cold and the THD peak, and the OTA's tail 40 mV.
      - pfet_01v8_lvt input pairs with bulks on sources.
-     - ``r2_headroom`` at ss_cold with inp at 0.661 V: the least tail device V_SD is 0.185 V, 15 mV under the 0.2 V budget, with 0.354 V across the whole degenerated tail. The thd row at ss_cold is met at -69.3 dBc (``signoff run``). OTA tail V_SD at least 0.625 V in every half-window (``r3_ota_phases``). The r2_headroom figures were rerun on this revision and are unchanged.
+     - ``r2_headroom`` at ss_cold with inp at 0.661 V: the least tail device V_SD is 0.185 V, 15 mV under the 0.2 V budget, with 0.354 V across the whole degenerated tail. The thd row at ss_cold is met at -68.31 dBc (``signoff run``). OTA tail V_SD at least 0.625 V in every half-window (``r3_ota_phases``). The r2_headroom figures were rerun on this revision and are unchanged.
    * - R3
      - serious
      - Resetting Cf with the loop closed puts the OTA input at VCMO for half of every even window.
@@ -31,12 +31,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - serious
      - A transmission gate across the pins as the calibration short leaks a live input into the trim.
      - Series switches from the pins open during calibration, and the short ties the gates to VCMIN behind them.
-     - ``r4_dc_plus``, ``r4_dc_minus`` and ``r4_tone`` on seed 27, with +0.1 V, -0.1 V or a 1 kHz 0.2 Vpp tone on the pins through the whole calibration: residual 2.671 mV at tt, 1.837 mV at ss_cold and 3.615 mV at ff_hot in all three, the same as with the pins at rest (calibrate in ``signoff run``).
+     - ``r4_dc_plus``, ``r4_dc_minus`` and ``r4_tone`` on seed 33, with +0.1 V, -0.1 V or a 1 kHz 0.2 Vpp tone on the pins through the whole calibration: residual 0.489 mV at ss_cold and 1.857 mV at ff_hot in all three, the same as with the pins at rest (calibrate in ``signoff run``). Rerun on this revision at ss_cold and ff_hot, not at tt.
    * - R5
      - serious
      - Standard transmission gates near mid-rail are 0.1 to 0.3 MOhm at ss_cold, a pole in the OTA loop.
      - lvt switches near mid-rail, sized from an on-resistance sweep.
-     - ``r5_switches`` at ss_cold, 0.55 to 1.1 V: Cf output-plate gate 514 Ohm at most, Cf reset gate 2.99 kOhm, SAR model gate 2.34 kOhm. The ota_pm row is met at 88.9 deg at ss_cold with these switches in the loop.
+     - ``r5_switches`` at ss_cold, 0.55 to 1.1 V: Cf output-plate gate 514 Ohm at most, Cf reset gate 2.99 kOhm, SAR model gate 2.34 kOhm. The ota_pm row is met at 88.87 deg at ss_cold with these switches in the loop (``signoff run``).
    * - R6
      - serious
      - An 8-sample wait puts the first trial at 170 us, before the start-up row allows the output to settle.
@@ -45,13 +45,13 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R7
      - serious
      - The calibrate bench took its seed from a run that a fresh clone does not have, and a seed gives the same devices only in the same deck.
-     - ``make offset-seeds`` records the worst of 40 seeds at ss_cold in tests/cases. The offset and calibrate benches build one deck, and calibrate fails at ss_cold if its offset before trim differs from the record by more than 0.1 mV.
-     - ``make offset-seeds`` recorded seed 27 at 14.777 mV. ``r7_seeds`` at ss_cold reran the worst seed and seed 7 through the calibrate deck: 0.0001 mV from the record at most. The calibrate bench's own check held in ``signoff run`` (14.777 mV at ss_cold).
+     - ``make mismatch`` records the worst of 40 seeds at ss_cold in tests/cases. The offset and calibrate benches build one deck, and calibrate fails at ss_cold if its offset before trim differs from the record by more than 0.1 mV.
+     - ``make mismatch`` recorded seed 33 at 20.565 mV. ``r7_seeds`` at ss_cold reran the worst seed and seed 7 through the calibrate deck: 0.0000 mV from the record. The calibrate bench's own check held in ``signoff run`` (20.565 mV at ss_cold).
    * - R8
      - minor
      - R of 2 MOhm gives a gain of 3.3 to 3.5 at tt.
      - R = 2/Gm - 2/gm.
-     - gain_tt met at 3.97, gain 3.32 at ss_cold and 4.77 at ff_hot (``signoff run``).
+     - gain_tt met at 4.06, gain 3.41 at ss_cold and 4.86 at ff_hot (``signoff run``), with R 4% under 2/Gm - 2/gm so that the passive crossings stay inside the gain row (doc/notes.md).
    * - R9
      - minor
      - 48 and 52 kHz alias onto the reference's second harmonic at 2 kHz.
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - serious
      - The rejection rows read the schematic array, though the specification asks for the extracted one. A miswired unit or unequal halves in the layout could fall below 30 dB while both rows pass.
      - The sampler is drawn, extracted and put back into the rejection benches, and gets a configuration of kind analog for DRC and LVS.
-     - The sampler is drawn by layout/sampler.py and every channel bench simulates its extraction. ``signoff run signoff/sampler.toml``: DRC and LVS pass, and the rejection row is met on the extracted array at tt, ss_cold and ff_hot (REJ_SAMPLER).
+     - The sampler is drawn by layout/sampler.py and every channel bench simulates its extraction. ``signoff run signoff/sampler.toml``: DRC and LVS pass, and the rejection row is met on the extracted array at tt, ss_cold and ff_hot (52.25, 52.28 and 52.38 dB).
    * - S2
      - serious
      - Slow OTA noise reaches each sample with gain 1 + Cread/Cf = 3 because Cf is reset with the loop open, so an OTA part taken in hold is a third of the truth.
@@ -106,12 +106,12 @@ The first landing was read against the specification, and the remaining plan by 
      - minor
      - The alias bench printed the measured rejection but never the formula it must be checked against.
      - The bench prints sinc(f 10 us) cos^2(pi f 10 us) against 1 kHz for each tone (51.66 dB at 48 kHz, 52.35 dB at 52 kHz) and the measured difference.
-     - ``tests/test_spectrum.py::test_ideal_rejection_of_the_formula`` pins 48, 52 and 40 kHz (22.81 dB), and ``test_double_null_at_50k`` the double null. ALIAS_FORMULA
+     - ``tests/test_spectrum.py::test_ideal_rejection_of_the_formula`` pins 48, 52 and 40 kHz (22.81 dB), and ``test_double_null_at_50k`` the double null. The alias bench on the extracted array reads 1.53 dB above the formula at 48 kHz and 0.11 dB under it at 52 kHz at tt (``signoff run``), where the first landing's schematic read 0.24 and 0.22 dB above. The cause of the 48 kHz difference is not known yet (doc/notes.md).
    * - T3
      - serious
      - The THD bench chose its input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp and the bench refused its own run.
      - After calibration the bench puts a plus and minus 80 mV probe on the input, reads the held gain, and sets the tone for 0.8 Vpp in the same ngspice run. The post script refuses a swing outside 0.8 Vpp plus or minus 5%.
-     - THD_SWING
+     - ``thd`` in ``signoff run``: 0.8000, 0.7996 and 0.8006 Vpp at tt, ss_cold and ff_hot, with probe gains of 4.064, 3.410 and 4.871. ``make crossings``: 0.798 to 0.801 Vpp at the four crossings, including fast and hot at 1.62 V.
    * - T4
      - minor
      - requirements.txt named its packages without versions, so a fresh machine could install releases the tests never saw.
@@ -120,18 +120,18 @@ The first landing was read against the specification, and the remaining plan by 
    * - V1
      - fatal
      - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
-     - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 400, 300 and 300 us (the reference fit now carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
-     - CI_TIME
+     - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
+     - ``make signoff`` in the work tree: 14.1 minutes of wall time and 88.7 CPU minutes for both configurations on eight cores. The README gives CI's own time.
    * - V2
      - fatal
      - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.
      - The sampler is placed last in rapsic_core. The mismatch record and the worst seed were regenerated from one ``make mismatch`` run after the mult fix, the layout and the last cell change.
-     - The calibrate bench's own guard at ss_cold in ``signoff run``: GUARD
+     - The calibrate bench's own guard at ss_cold in ``signoff run``: offset before trim 20.565 mV at ss_cold on seed 33, equal to the record.
    * - V3
      - serious
      - A slip in the drawn sampler's schematic never reaches the simulation, a unit moved between overlap halves keeps the double null, and a crash is no catch.
      - The circuit fault is a one-digit slip in the transconductor's tail degeneration, which moves the printed noise figure past its row. The layout fault wires one overlap unit to the other half of its pair, which LVS refuses.
-     - ``signoff run``: FAULTS
+     - ``signoff run`` of both configurations: the circuit fault is caught by the noise row, and the layout fault by LVS.
    * - V4
      - serious
      - The sampler's own configuration lists the sampler alone, while the channel decks included rapsic_core only, so the other cells were undefined there.

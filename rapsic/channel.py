@@ -9,7 +9,10 @@ SAMPLE_PERIOD = 20e-6
 VALID_DELAY = 15e-6
 
 # tone intervals of the alias bench after window 0: 1 kHz reference, then 48 and 52 kHz
-ALIAS_INTERVALS = {"1": (440e-6, 840e-6), "48": (840e-6, 1140e-6), "52": (1140e-6, 1440e-6)}
+# The reference lasts half a period and ends at a zero crossing. Each alias tone gets one whole
+# period of its 2 kHz alias, because over 0.6 of a period the fit could not tell the alias from the
+# slow trend of the offset (1.5 dB at 48 kHz).
+ALIAS_INTERVALS = {"1": (440e-6, 940e-6), "48": (940e-6, 1440e-6), "52": (1440e-6, 1940e-6)}
 
 
 def edges(time, wave, threshold, rising=True):

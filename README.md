@@ -11,29 +11,68 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, the logic in Icarus through d_cosim). None is from an extracted layout yet, and none from the behavioural model, which is not built yet. Each names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats it.
+Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler from its extraction (Magic, capacitance only) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. No figure comes from the behavioural model, which is not built yet.
 
-The table is the run `signoff run signoff/rapsic.toml` of this revision (build/signoff/rapsic/spec/values.csv), on the schematic.
+The table is the run `signoff run signoff/rapsic.toml` of this revision (build/signoff/rapsic/spec/values.csv). Signoff labels those rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 51.9 dB | 51.9 dB | 52.0 dB | alias |
-| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 3.97 | 3.32 | 4.77 | alias |
-| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -67.5 dBc | -69.3 dBc | -68.1 dBc | thd |
-| OTA phase margin, least of readout and hold | at least 60 deg | 88.5 deg | 88.9 deg | 88.2 deg | ota_loop |
-| Residual output offset after calibration, seed 27 | at most 8 mV | 2.7 mV | 1.8 mV | 3.6 mV | calibrate |
-| Transconductor common-mode loop phase margin | at least 60 deg | 88.7 deg | 88.8 deg | 88.7 deg | gm_cmfb |
+| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.25 dB | 52.29 dB | 52.37 dB | alias |
+| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.06 | 3.41 | 4.86 | alias |
+| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -66.6 dBc | -68.3 dBc | -64.7 dBc | thd |
+| OTA phase margin, least of readout and hold | at least 60 deg | 88.6 deg | 88.9 deg | 88.5 deg | ota_loop |
+| Residual output offset after calibration, seed 33 | at most 8 mV | 0.24 mV | 0.49 mV | 1.86 mV | calibrate |
+| Transconductor common-mode loop phase margin | at least 60 deg | 88.8 deg | 88.9 deg | 89.2 deg | gm_cmfb |
 | Start-up, supply ramp to settled samples | at most 200 us | 105 us | 105 us | 105 us | startup |
-| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 167 uVrms | | | noise |
+| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 167.5 uVrms | | | noise |
 | Supply power | at most 500 uW at tt | 64 uW | | | power |
 
-The noise figure is a .noise estimate: 162 uV from the transconductor weighted by the sample window and 39 uV from the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it: 130 uV, 212 uV with the figure. Seed 27 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 14.8 mV (tests/cases/worst_seed.toml, from `make offset-seeds`).
+The sampler's own configuration, `signoff run signoff/sampler.toml` of this revision, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.38 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.11 dB at tt).
 
-Not measured yet: the yield rows, the model's agreement, the logic's own bench, reset test and flow. The rejection rows are judged on the schematic array. The specification asks for the extracted array, which comes with the sampler's layout.
+The noise figure is a .noise estimate: 162.4 uV from the transconductor weighted by the sample window and 41.1 uV from the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it: 130 uV, 212 uV with the figure. Seed 33 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 20.565 mV (tests/cases/worst_seed.toml, from `make mismatch`).
+
+Not measured yet: the yield rows, the model's agreement, the logic's own bench, reset test and flow.
 
 doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us).
 
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints.
+
+### Mismatch
+
+`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
+
+| Figure | Mean | Sigma | Worst |
+|---|---|---|---|
+| Uncalibrated output offset (offset) | -0.49 mV | 9.01 mV | +20.56 mV |
+| Comparator input offset (comparator_offset) | 0.08 mV | 0.98 mV | -2.30 mV |
+| Trim step per code (dac_step) | 3.074 mV | 0.063 mV | 3.224 mV |
+| Largest DNL (dac_step) | 0.17 LSB | 0.09 LSB | 0.39 LSB |
+
+The bit weights spread 3.1% (bit 0) to 2.1% (bit 4). About 2.0% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. Without it bit 4 spreads 0.62% against 2.45% for bit 0, a ratio of 0.25, as sixteen times the area gives.
+
+### Drawn sampler
+
+layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30.47 um at a 35 um pitch in a 10 by 4 core with a ring of 32 dummies, in common centroid. Every capacitor's units sit symmetrically about the array's centre, the halves of each overlap pair are interleaved, and the n side mirrors the p side. Each unit reaches its capacitor's spine by one straight met5 stub, of equal length for the units of one capacitor, and the switches sit in one row below the buses. The cell is 554.0 by 363.6 um (2.014e5 um²). `make layout` writes build/layout/sampler.gds, and `make layout-image` redraws doc/sampler_layout.png from it.
+
+![sampler layout](doc/sampler_layout.png)
+
+`make sampler-caps` extracts the cell and prints each capacitor's total. The wiring of a grounded capacitor is everything on its top plate, that of Cf only what lies across its plates.
+
+| Capacitor | MIM, pF | Wiring p / n, fF |
+|---|---|---|
+| CA | 7.50 | 311.2 / 320.0 |
+| CB | 7.50 | 353.1 / 358.8 |
+| OA.a | 3.75 | 294.4 / 297.8 |
+| OA.b | 3.75 | 292.1 / 300.4 |
+| OB.a | 3.75 | 319.2 / 321.6 |
+| OB.b | 3.75 | 317.6 / 300.9 |
+| Cf | 7.50 | 45.6 / 46.8 |
+
+The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OBB n) and 0.41% between the p and n sides (OBB p/OBB n). The samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF), so even and odd samples differ in gain by about 0.1%, which puts an image of an in-band tone near 25 kHz minus its frequency about 60 dB down. The alias bench's tone fit carries that even and odd term.
+
+### Range crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row. With the mends in doc/notes.md every row that those benches judge is met at every crossing on this revision: THD is -61.4 dBc at both fast crossings and -63.4 dBc at slow devices with low passives, the phase margins are 88.5 deg or more, start-up takes 105 us, and the non-overlap gaps are 21 to 38 ns. The gain, which the alias bench measures, ran 3.04 at fast devices with high passives and 5.39 at slow devices with low ones in scratch runs of the alias bench that are not part of `make crossings`.
 
 ## Getting started
 
@@ -48,11 +87,15 @@ make test   # installs the Python packages, runs the tests, then `signoff run` o
 
 `.ci/run` installs what it uses and calls `make test`.
 
-Longer runs are make targets, outside CI:
+Longer runs are make targets, outside CI. Each records its figures, failures too.
 
 | Target | What it runs |
 |---|---|
-| `make offset-seeds` | the offset bench on mismatch seeds 1 to 40 at ss_cold; writes the worst seed and its offset to tests/cases/worst_seed.toml, which the calibrate bench uses |
+| `make layout` | layout/sampler.py, which writes build/layout/sampler.gds; `make test` builds it first |
+| `make layout-image` | doc/sampler_layout.png from the GDS |
+| `make sampler-caps` | extracts the sampler and prints each capacitor's total and the largest ratio errors |
+| `make mismatch` | the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold; writes tests/cases/mismatch_ss_cold.toml and the worst seed to tests/cases/worst_seed.toml, which the calibrate bench uses |
+| `make crossings` | each block's shortest bench at the four range crossings; writes doc/crossings.md |
 | `make review` | the runs of the design review (doc/design_review.rst) at their corners |
 | `make cpu-rate` | the CPU time of a whole-channel transient per simulated ms |
 
@@ -86,12 +129,12 @@ valid is high from the middle of each odd window to the middle of the next even 
 
 | Cell | Design |
 |---|---|
-| gm | 40/8 um pfet_01v8_lvt pair at 0.5 uA a side with bulks on sources, 1.09 MOhm res_high_po between the sources, degenerated PMOS tails, four-high L = 80 um degenerated NMOS sinks for three quarters of the current, common-mode loop on small adjust sinks for the rest, series input switches and a calibration short to VCMIN |
-| sampler | 40 cap_mim_m3_1 units of 1.875 pF: CA, CB and Cf of 7.5 pF and four 3.75 pF overlap halves per side, lvt NMOS integrate and read switches, lvt transmission gates near mid-rail |
+| gm | 40/8 um pfet_01v8_lvt pair at 0.5 uA a side with bulks on sources, 1.04 MOhm res_high_po between the sources, degenerated PMOS tails, four-high L = 80 um degenerated NMOS sinks for three quarters of the current, common-mode loop on small adjust sinks for the rest, series input switches and a calibration short to VCMIN |
+| sampler | 40 cap_mim_m3_1 units of 1.875 pF: CA, CB and Cf of 7.5 pF and four 3.75 pF overlap halves per side, lvt NMOS integrate and read switches, lvt transmission gates near mid-rail; drawn in common centroid by layout/sampler.py and simulated from its extraction |
 | ota | folded cascode, pfet_01v8_lvt 100/0.5 um pair at 4 uA a side, L = 12 um folding sinks, switched-capacitor CMFB to VCMO, 2 pF on each output |
 | trimdac | 5-bit binary PMOS current DAC of 38.5 nA units steered between the folding nodes, plus a half-LSB unit into trimn during the search |
-| comparator | StrongARM with 16/2 um NMOS inputs on the outputs, 4/1 um latch devices and a NAND SR latch |
-| bias | 1 uA mirrors for the transconductor, the OTA and the DAC; VCMI from 4 uA into res_high_po (0.55 V at tt, 0.57 V at ss_cold, 0.49 V at ff_hot); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
+| comparator | StrongARM with 16/2 um NMOS inputs on the outputs, 4/1 um latch devices, and kit buffers into a NAND SR latch so that the stored decision never loads the StrongARM's outputs unequally |
+| bias | 1 uA mirrors for the transconductor, the OTA and the DAC; VCMI from 4 uA into res_high_po (0.49 V at tt, 0.52 V at ss_cold, 0.45 V at ff_hot, from the bias_refs bench); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
 | phases | kit standard cells with a res_high_po and MIM delay per switch drive, so each switch turns on 22 to 40 ns after its conflicting switches are off |
 | rapsic_core | joins the blocks; the benches put the logic beside it |
 
@@ -102,13 +145,17 @@ The logic (rtl/) is synthesisable SystemVerilog: phase_gen issues the phase requ
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the reason for each size beside the device |
+| layout/ | the klayout.db script that draws the sampler |
 | rtl/ | the logic |
 | benches/ | ngspice testbenches, their Python post scripts and command benches; benches/review/ holds the design review's runs |
 | rapsic/ | the measurement code that the benches use |
-| tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review's table and the design notes |
+| tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations of the channel and of the drawn sampler, the locked limits and the pending list |
+| crossings/ | the range crossings' configuration, outside CI |
+| doc/ | the design review's table, the design notes, the crossings' figures and the plots |
 
 ## Simulation cost
 
-`make cpu-rate` times the power bench, a whole-channel transient of 277 us with the logic, on one thread: 6.4 CPU minutes per simulated ms, measured while `signoff run` loaded all eight cores of the machine. The thd deck at tt on an otherwise idle core took 5.7 minutes for 1.54 ms, 3.7 minutes per ms. Both are above the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets). The whole `signoff run` took 13.3 minutes of wall time and 84 CPU minutes on eight cores, so a two-core machine needs about 45 minutes.
+`make test` runs the two configurations side by side. On the eight cores of this machine the last `make signoff` took 14.1 minutes of wall time and 88.7 CPU minutes for both configurations, while other runs shared the machine. At that CPU time a two-core machine needs about 45 minutes, inside the 120 minutes CI is allowed.
+
+`make cpu-rate` times the power bench, a whole-channel transient of 277 us with the logic and the extracted sampler, on one thread: 5.78 CPU minutes per simulated ms, measured while other runs loaded the machine. That is above the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets). The first landing's schematic channel took 6.4 minutes per ms under the same kind of load, so the extracted array costs no more than its estimated wire loads did.
