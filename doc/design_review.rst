@@ -106,7 +106,7 @@ The first landing was read against the specification, and the remaining plan by 
      - minor
      - The alias bench printed the measured rejection but never the formula it must be checked against.
      - The bench prints sinc(f 10 us) cos^2(pi f 10 us) against 1 kHz for each tone (51.66 dB at 48 kHz, 52.35 dB at 52 kHz) and the measured difference.
-     - ``tests/test_spectrum.py::test_ideal_rejection_of_the_formula`` pins 48, 52 and 40 kHz (22.81 dB), and ``test_double_null_at_50k`` the double null. The alias bench on the extracted array reads 1.53 dB above the formula at 48 kHz and 0.11 dB under it at 52 kHz at tt (``signoff run``), where the first landing's schematic read 0.24 and 0.22 dB above. The cause of the 48 kHz difference is not known yet (doc/notes.md).
+     - ``tests/test_spectrum.py::test_ideal_rejection_of_the_formula`` pins 48, 52 and 40 kHz (22.81 dB), and ``test_double_null_at_50k`` the double null. The alias bench on the extracted array reads 1.53 dB above the formula at 48 kHz and 0.11 dB under it at 52 kHz at tt (``signoff run``), where the first landing's schematic read 0.24 and 0.22 dB above. Coupling of 42 fF from the transconductor outputs to the OTA side of the array moves the two tones by 3.4 and 2.6 dB in a scratch run without it (doc/notes.md).
    * - T3
      - serious
      - The THD bench chose its input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp and the bench refused its own run.
@@ -121,7 +121,7 @@ The first landing was read against the specification, and the remaining plan by 
      - fatal
      - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
      - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
-     - ``make signoff`` in the work tree: 14.1 minutes of wall time and 88.7 CPU minutes for both configurations on eight cores. The README gives CI's own time.
+     - ``.ci/run`` on a clean clone: 17.8 minutes of wall time and 122 CPU minutes on eight cores, so about an hour on two.
    * - V2
      - fatal
      - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.

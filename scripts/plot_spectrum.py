@@ -44,7 +44,7 @@ def main():
         times, values = channel.between(start + low, start + high)
         freq = np.fft.rfftfreq(1024, 20e-6)
         left.plot(freq / 1e3, spectrum_db(values, 0.4), label=f"{label} in")
-        measured[tone] = tone_amplitude(times, values, alias)
+        measured[tone] = tone_amplitude(times, values, alias, even_odd=True)
     left.set(xlabel="output frequency (kHz)", ylabel="dB of 0.4 V peak", ylim=(-110, 5), xlim=(0, 25))
     left.legend(fontsize=7)
     left.grid(alpha=0.3)

@@ -13,7 +13,7 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler from its extraction (Magic, capacitance only) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. No figure comes from the behavioural model, which is not built yet.
 
-The table is the run `signoff run signoff/rapsic.toml` of this revision (build/signoff/rapsic/spec/values.csv). Signoff labels those rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of this revision (build/signoff/rapsic/spec/values.csv). Signoff labels those rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The table is the run `signoff run signoff/rapsic.toml` of this revision (build/s
 | Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 167.5 uVrms | | | noise |
 | Supply power | at most 500 uW at tt | 64 uW | | | power |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` of this revision, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.38 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.11 dB at tt).
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.38 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.11 dB at tt). Most of the 48 kHz difference comes from 42 fF of coupling between the transconductor outputs and the OTA side of the drawn array (doc/notes.md).
 
 The noise figure is a .noise estimate: 162.4 uV from the transconductor weighted by the sample window and 41.1 uV from the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it: 130 uV, 212 uV with the figure. Seed 33 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 20.565 mV (tests/cases/worst_seed.toml, from `make mismatch`).
 
@@ -68,7 +68,7 @@ layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30
 | OB.b | 3.75 | 317.6 / 300.9 |
 | Cf | 7.50 | 45.6 / 46.8 |
 
-The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OBB n) and 0.41% between the p and n sides (OBB p/OBB n). The samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF), so even and odd samples differ in gain by about 0.1%, which puts an image of an in-band tone near 25 kHz minus its frequency about 60 dB down. The alias bench's tone fit carries that even and odd term.
+The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OBB n) and 0.41% between the p and n sides (OBB p/OBB n). The samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF), so even and odd samples differ in gain by about 0.1% (the residual of the 1 kHz fit in the alias run at tt), which puts an image of an in-band tone near 25 kHz minus its frequency about 60 dB down. The alias bench's tone fit carries that even and odd term.
 
 ### Range crossings
 
@@ -156,6 +156,6 @@ The logic (rtl/) is synthesisable SystemVerilog: phase_gen issues the phase requ
 
 ## Simulation cost
 
-`make test` runs the two configurations side by side. On the eight cores of this machine the last `make signoff` took 14.1 minutes of wall time and 88.7 CPU minutes for both configurations, while other runs shared the machine. At that CPU time a two-core machine needs about 45 minutes, inside the 120 minutes CI is allowed.
+`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone with an empty HOME took 17.8 minutes of wall time and 122 CPU minutes, nearly all of it in the two `signoff run`s (1,028 and 1,059 s of spec checks, run together). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
 
 `make cpu-rate` times the power bench, a whole-channel transient of 277 us with the logic and the extracted sampler, on one thread: 5.78 CPU minutes per simulated ms, measured while other runs loaded the machine. That is above the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets). The first landing's schematic channel took 6.4 minutes per ms under the same kind of load, so the extracted array costs no more than its estimated wire loads did.
