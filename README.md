@@ -76,18 +76,18 @@ The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OB
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine of this kind (with ngspice 45, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and the `signoff` command installed):
+Two commands do all the set-up on a fresh machine of this kind (with ngspice 45, Icarus Verilog, KLayout, Magic and Netgen, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT` and the `signoff` command installed):
 
 ```
-make        # the whole IP at tt with a 1 kHz and a 48 kHz tone: prints gain and rejection, writes build/plots/spectrum_tt.png
-make test   # installs the Python packages, runs the tests, then `signoff run` on every configuration in signoff/
+make        # the whole IP at tt with 1, 48 and 52 kHz tones: prints gain and rejection, writes build/plots/spectrum_tt.png
+make test   # installs the Python packages, runs the tests, draws the sampler, then `signoff run` on every configuration in signoff/, side by side
 ```
 
 `signoff` is the project's sign-off tool and the project needs it: it runs the benches at every corner and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 `.ci/run` installs what it uses and calls `make test`.
 
-Longer runs are make targets, outside CI. Each records its figures, failures too.
+Longer runs are make targets, outside CI.
 
 | Target | What it runs |
 |---|---|
