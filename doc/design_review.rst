@@ -121,7 +121,7 @@ The first landing was read against the specification, and the remaining plan by 
      - fatal
      - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
      - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
-     - ``.ci/run`` on a clean clone: 17.8 minutes of wall time and 122 CPU minutes on eight cores, so about an hour on two.
+     - ``.ci/run`` on a clean clone: 17.0 minutes of wall time and 120 CPU minutes on eight cores, so about an hour on two.
    * - V2
      - fatal
      - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.

@@ -156,6 +156,6 @@ The logic (rtl/) is synthesisable SystemVerilog: phase_gen issues the phase requ
 
 ## Simulation cost
 
-`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone with an empty HOME took 17.8 minutes of wall time and 122 CPU minutes, nearly all of it in the two `signoff run`s (1,028 and 1,059 s of spec checks, run together). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
+`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone with an empty HOME took 17.0 minutes of wall time and 120 CPU minutes, nearly all of it in the two `signoff run`s (932 and 1,010 s of spec checks, run together). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
 
 `make cpu-rate` times the power bench, a whole-channel transient of 277 us with the logic and the extracted sampler, on one thread: 5.78 CPU minutes per simulated ms, measured while other runs loaded the machine. That is above the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets). The first landing's schematic channel took 6.4 minutes per ms under the same kind of load, so the extracted array costs no more than its estimated wire loads did.
