@@ -5,13 +5,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all main test setup pytest signoff pending mismatch review cpu-rate clean
+.PHONY: all main test setup pytest signoff pending mismatch review strobe-shift operation datasheet-plots cpu-rate clean
 
 all: main
 
 include mk/rtl.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
 # main job: the whole IP at tt with a 1 kHz and a 48 kHz tone
 main: setup rtl layout
@@ -54,6 +56,18 @@ mismatch: rtl layout
 # runs that the design review asks for, outside CI
 review: rtl layout
 	$(PYTHON) scripts/review.py
+
+# calibration at ss_cold with the comparator strobe moved 1 us late and early, each patched into a copy
+strobe-shift: rtl layout
+	$(PYTHON) scripts/strobe_shift.py
+
+# clock stop and reset pulse while running, and the settled interval inside valid, at tt
+operation: rtl layout
+	$(SIGNOFF) sim signoff/rapsic.toml operation --corner tt --out build/operation
+
+# model response and the yield run's residuals, from the last signoff run
+datasheet-plots: model
+	$(PYTHON) scripts/plot_model.py --run build/signoff/rapsic --out doc
 
 # CPU time of a full-channel transient per simulated ms
 cpu-rate: rtl layout

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
 Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
-.param t_w0=17u
+.param t_w0=27u
 
 * tones after calibration, each in its own interval: 1 kHz, then 48 kHz, then 52 kHz
 .param amp=0.1

@@ -2,9 +2,6 @@
 
 import argparse
 import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,12 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rapsic.channel import Channel
+from rapsic.channel_deck import FIRST_TRIAL, WAIT_SAMPLES, WINDOW0, channel_deck, held_mean, mismatch_header  # noqa: F401
+from rapsic.channel_deck import run_deck as deck_runner
 
 RECORD = ROOT / "tests/cases/worst_seed.toml"
-WINDOW0 = 17e-6
-WAIT_SAMPLES = (175e-6, 195e-6, 215e-6)
-FIRST_TRIAL = 220e-6
-CAL_END = 437e-6
+CAL_END = WINDOW0 + 420e-6
 STIMULI = {
     "shorted": "0",
     "dc_plus": "0.1",
@@ -33,80 +29,13 @@ def gated(name):
         return "0"
     return f"(time < {CAL_END * 1e6:.0f}u) ? ({STIMULI[name]}) : 0"
 
-BODY = """
-* supply, reference, clock and reset
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 1u
-Vclk clk_src 0 PULSE(0 {{vdd}} 7u 2n 2n 4.998u 10u)
-Vrst rst_src 0 PWL(0 0 12u 0 12.002u {{vdd}})
-.param t_w0=17u
-
-* input on the pins through the calibration
-Bdiff vdiff 0 V={stimulus}
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
-
-{core}
-{channel}
-.tran 0.1u {stop} 0 0.25u
-.save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-.control
-run
-linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-.endc
-.end
-"""
-
-
-def mismatch_header(text, seed):
-    """Header with the kit's mismatch switched on and the seed set."""
-    text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=\d+", ".param MC_MM_SWITCH=1", text)
-    text, seeds = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
-    if switches != 1 or seeds != 1:
-        raise SystemExit("the sign-off header has no single MC_MM_SWITCH or seed line to set")
-    return text
-
 
 def build_deck(seed, stimulus, stop):
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    core = (ROOT / "cells/rapsic_core.spice").read_text()
-    channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
-
-    # take the cells from the sign-off netlist alone, so an extracted block never meets its schematic
-    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
-    if dropped != 8:
-        raise SystemExit(f"expected eight cell includes in channel.inc, found {dropped}")
-    # ngspice lower-cases the deck, so the logic is copied beside it and named by a relative path
-    logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
-    channel = channel.replace(".include " + str(ROOT) + "/benches/common/logic.inc", logic)
-    body = BODY.format(stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u")
-    return "Offset calibration on a mismatch seed\n" + mismatch_header(header, seed) + netlist + body
+    return channel_deck("Offset calibration on a mismatch seed", stimulus, stop, seed)
 
 
 def run_deck(deck, folder):
-    path = folder / "calibrate.sp"
-    path.write_text(deck)
-    shutil.copy(ROOT / "build/rtl/rapsic_logic.vvp", folder / "rapsic_logic.vvp")
-    print(f"running ngspice in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
-
-
-def held_mean(channel, starts):
-    instants, values = channel.held()
-    picked = []
-    for start in starts:
-        target = channel.window0 + start
-        index = [k for k, t in enumerate(channel.sample_times[: instants.size]) if target < t < target + 5e-6]
-        if len(index) != 1:
-            raise SystemExit(f"no single held sample after {start * 1e6:.0f} us")
-        picked.append(values[index[0]])
-    return sum(picked) / len(picked)
+    deck_runner(deck, folder, "calibrate.sp")
 
 
 def compare_seeds(seeds):

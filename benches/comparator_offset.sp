@@ -1,15 +1,18 @@
 Comparator input offset from two input ramps
 
-* The input ramps up and then down over +-span, 0.08 mV between strobes. The offset is the mean of
-* the two trip points, which cancels the hysteresis that the previous decision leaves in the latch.
-.param span=10m ramp=250u settle=20u period=1u
+* Two rising ramps find the threshold, one from -6 to +6 mV with 1 mV between strobes and one over
+* 1.6 mV about it with 0.2 mV. A fine ramp then runs up and down over 0.68 mV about that, 0.04 mV
+* between strobes. The offset is the mean of its two trip points, which cancels the hysteresis that
+* the previous decision leaves in the latch.
+.param low=-6m high=6m ramp=12u settle=1u period=1u
+.csparam period={period} settle={settle} ramp={ramp} half_supply={vdd/2}
 
 * supply
 Vdd vdd 0 {vdd}
 
-* differential ramp about VCMO, up then down
-Vinp inp_src 0 PWL(0 {vdd/2-span/2} {settle} {vdd/2-span/2} {settle+ramp} {vdd/2+span/2} {settle+2*ramp} {vdd/2-span/2})
-Vinn inn_src 0 PWL(0 {vdd/2+span/2} {settle} {vdd/2+span/2} {settle+ramp} {vdd/2-span/2} {settle+2*ramp} {vdd/2+span/2})
+* differential ramp about VCMO from low to high and back
+Vinp inp_src 0 PWL(0 {vdd/2+low/2} {settle} {vdd/2+low/2} {settle+ramp} {vdd/2+high/2} {settle+2*ramp} {vdd/2+low/2})
+Vinn inn_src 0 PWL(0 {vdd/2-low/2} {settle} {vdd/2-low/2} {settle+ramp} {vdd/2-high/2} {settle+2*ramp} {vdd/2-low/2})
 
 * OTA output in hold, with its 2 pF and wire load
 * The res_high_po stands for the OTA's closed-loop output resistance in hold, 1/(beta gm1) with
@@ -41,11 +44,69 @@ Xstb stb_src 0 0 vdd vdd stb sky130_fd_sc_hd__buf_1
 Xcmp vdd 0 inp inn stb q comparator
 Xread q 0 0 vdd vdd q_b sky130_fd_sc_hd__inv_1
 
-.tran 2n {2*settle+2*ramp} 0 20n
+* At the default tolerance the latch's decision near its threshold followed the time steps, which
+* moved the trip points by up to 0.3 mV and made them chatter over several strobes.
+.option reltol=1e-4
 .save v(inp) v(inn) v(stb) v(q)
 
 .control
-run
+* coarse ramp up
+* The flip is the last rise of the latch output, because near the threshold it also pulses high
+* during a strobe that decides low. The input is read 0.1 us before the flip and a period earlier,
+* clear of the kickback of each strobe. A ramp that ends low, or never rises, fails the run.
+* Each meas writes its value to /dev/null, so that only the post script's figures reach the log.
+let stop = settle + ramp
+tran 10n $&stop 0 100n
+let vdiff = v(inp) - v(inn)
+meas tran flip when v(q)=half_supply rise=last > /dev/null
+let read_above = flip - 0.1 * period
+let read_below = flip - 1.1 * period
+meas tran above find vdiff at=read_above > /dev/null
+meas tran below find vdiff at=read_below > /dev/null
+let read_end = stop - 0.05 * period
+meas tran decided find v(q) at=read_end > /dev/null
+if decided < half_supply
+  echo "Error: the coarse ramp ends with a low decision"
+end
+let centre = (above + below) / 2
+echo "threshold within 0.5 mV of $&centre V"
+
+* second ramp up, 0.2 mV between strobes
+let step = 0.2m
+let ramp = 8 * period
+let low = centre - 3.5 * step
+let high = centre + 4.5 * step
+let stop = settle + ramp
+alterparam low = $&low
+alterparam high = $&high
+alterparam ramp = $&ramp
+reset
+tran 10n $&stop 0 100n
+let vdiff = v(inp) - v(inn)
+meas tran flip_second when v(q)=half_supply rise=last > /dev/null
+let read_above = flip_second - 0.1 * period
+let read_below = flip_second - 1.1 * period
+meas tran above_second find vdiff at=read_above > /dev/null
+meas tran below_second find vdiff at=read_below > /dev/null
+let read_end = stop - 0.05 * period
+meas tran decided_second find v(q) at=read_end > /dev/null
+if decided_second < half_supply
+  echo "Error: the second ramp ends with a low decision"
+end
+let centre = (above_second + below_second) / 2
+echo "threshold within 0.1 mV of $&centre V"
+
+* fine ramp up and down, 0.04 mV between strobes
+let step = 0.04m
+let ramp = 17 * period
+let low = centre - 8.5 * step
+let high = centre + 8.5 * step
+let stop = 2 * settle + 2 * ramp
+alterparam low = $&low
+alterparam high = $&high
+alterparam ramp = $&ramp
+reset
+tran 10n $&stop 0 100n
 let vdiff = v(inp) - v(inn)
 wrdata comparator_offset.txt vdiff v(stb) v(q)
 .endc

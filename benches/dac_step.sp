@@ -4,7 +4,9 @@ Trim DAC output step through the OTA readout
 * the channel's own (cells/sampler.spice reads 15 pF of CB, OB.b and OA.a onto 7.5 pF of Cf, with
 * the summing-node switches and wire loads), so the trim current, an input offset of the OTA,
 * reaches the held output through the channel's noise gain 1 + (Cread + Cpar)/Cf, a little above 3.
-.param cycle=10u start=100u
+* The CMFB takes out about half of the output common-mode error in each cycle, so six settling
+* cycles leave code 0 within 0.002 mV of its settled value.
+.param cycle=10u settle=6 start={settle*cycle}
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -15,15 +17,16 @@ Xbias vdd 0 iref vcmin vcmi vcmo ib_gm ib_ota ib_dac bias
 Vgm ib_gm vdd 0
 
 * code bits through two kit inverters each, as the phases cell drives them
-* Bit k toggles every 2^k cycles from the start of the sweep, so cycle n holds code n. The sweep
-* runs with the half-LSB unit off, the state that the channel keeps once calibrated, so the span
-* is the trim range left to the output. One more cycle at code 0 with the unit on gives its weight.
+* The settling cycles hold code 16 with the half-LSB unit on, where the search starts. Bit k then
+* toggles every 2^k cycles from the start of the sweep, so cycle n holds code n. The sweep runs
+* with the half-LSB unit off, the state that the channel keeps once calibrated, so the span is the
+* trim range left to the output. One more cycle at code 0 with the unit on gives its weight.
 Vr0 r_trim0 0 PULSE(0 {vdd} {start+cycle} 2n 2n {cycle-2n} {2*cycle})
 Vr1 r_trim1 0 PULSE(0 {vdd} {start+2*cycle} 2n 2n {2*cycle-2n} {4*cycle})
 Vr2 r_trim2 0 PULSE(0 {vdd} {start+4*cycle} 2n 2n {4*cycle-2n} {8*cycle})
 Vr3 r_trim3 0 PULSE(0 {vdd} {start+8*cycle} 2n 2n {8*cycle-2n} {16*cycle})
-Vr4 r_trim4 0 PULSE(0 {vdd} {start+16*cycle} 2n 2n {16*cycle-2n} {32*cycle})
-Vrh r_half 0 PULSE(0 {vdd} {start+32*cycle} 2n 2n {2*cycle} {64*cycle})
+Vr4 r_trim4 0 PULSE({vdd} 0 {start} 2n 2n {16*cycle-2n} {32*cycle})
+Vrh r_half 0 PULSE({vdd} 0 {start} 2n 2n {32*cycle-2n} {64*cycle})
 Xt0_b r_trim0 0 0 vdd vdd t0_b sky130_fd_sc_hd__inv_1
 Xt0 t0_b 0 0 vdd vdd t0 sky130_fd_sc_hd__inv_1
 Xt1_b r_trim1 0 0 vdd vdd t1_b sky130_fd_sc_hd__inv_1
@@ -42,20 +45,24 @@ Xdac vdd 0 ib_dac t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b half half_b trimp trim
 Xota vdd 0 sump sumn outp outn vcmo ib_ota trimp trimn cm1 cm1_b cm2 cm2_b ota
 
 * sampler phases, 30 ns gaps: reset Cf and all read capacitors, read CB + OB.b + OA.a, hold
-Vcfr cfr 0 PULSE(0 {vdd} 30n 2n 2n {cycle/2-60n} {cycle})
-Vcfrb cfr_b 0 PULSE({vdd} 0 30n 2n 2n {cycle/2-60n} {cycle})
-Vrs rs 0 PULSE(0 {vdd} 30n 2n 2n {cycle/2-60n} {cycle})
-Vrsb rs_b 0 PULSE({vdd} 0 30n 2n 2n {cycle/2-60n} {cycle})
+* Every phase starts in its reset state, so the operating point at time zero is that of a reset.
+Vcfr cfr 0 PULSE({vdd} 0 {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
+Vcfrb cfr_b 0 PULSE(0 {vdd} {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
+Vrs rs 0 PULSE({vdd} 0 {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
+Vrsb rs_b 0 PULSE(0 {vdd} {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
 Vrd rd 0 PULSE(0 {vdd} {cycle/2} 2n 2n {0.4*cycle} {cycle})
 Vrdb rd_bar 0 PULSE({vdd} 0 {cycle/2} 2n 2n {0.4*cycle} {cycle})
 Vint int_off 0 0
 Vintb int_off_b 0 {vdd}
 
-* CMFB phases, cm1 in the first half of each cycle as in the channel
-Vcm1 cm1 0 PULSE(0 {vdd} 50n 2n 2n {cycle/2-100n} {cycle})
-Vcm1b cm1_b 0 PULSE({vdd} 0 50n 2n 2n {cycle/2-100n} {cycle})
-Vcm2 cm2 0 PULSE(0 {vdd} {cycle/2+50n} 2n 2n {cycle/2-100n} {cycle})
-Vcm2b cm2_b 0 PULSE({vdd} 0 {cycle/2+50n} 2n 2n {cycle/2-100n} {cycle})
+* CMFB phases, cm1 with the resets and cm2 with the readout and hold
+* Each CMFB edge coincides with a sampler edge, which saves a quarter of the time steps. Both
+* phases are high at time zero, so the operating point ties the outputs to VCMO and the CMFB node
+* to its reference, and the output common mode starts 0.1 V from its settled level, not 0.8 V.
+Vcm1 cm1 0 PULSE({vdd} 0 {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
+Vcm1b cm1_b 0 PULSE(0 {vdd} {cycle/2-30n} 2n 2n {cycle/2+58n} {cycle})
+Vcm2 cm2 0 PULSE({vdd} 0 0 2n 2n {cycle/2-2n} {cycle})
+Vcm2b cm2_b 0 PULSE(0 {vdd} 0 2n 2n {cycle/2-2n} {cycle})
 
 * capacitor array, its integrate switches off and the transconductor side at VCMI
 Vrda rd_a 0 0
@@ -81,7 +88,9 @@ XSARCN sar_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 Ccmp_p outp 0 30f
 Ccmp_n outn 0 30f
 
-.tran 10n {start+34*cycle} 0 50n
+* At the default tolerance the held outputs moved by up to 0.01 mV with the time steps.
+.option reltol=1e-4 klu
+.tran 10n {start+33*cycle+100n} 0 1u
 .save v(outp) v(outn) v(cfr) v(t0) v(t1) v(t2) v(t3) v(t4) v(half)
 
 .control

@@ -59,9 +59,13 @@ cl38 half 0 {cgate}
 cl39 half_b 0 {cgate}
 
 .control
+* Time the edges with the tolerance that XSPICE devices ask for
+* The configurations keep ngspice's analog default for the long channel runs, whose coarser steps
+* around an edge stretch the measured edge times here.
+set xtrtol=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 52u 0 20n
+tran 1n 62u 0 20n
 wrdata phases.txt v(int_oa) v(int_oa_b) v(int_ca) v(int_ca_b) v(int_ob) v(int_ob_b) v(int_cb) v(int_cb_b)
 + v(rd_a) v(rd_a_b) v(rd_b) v(rd_b_b) v(rs_a) v(rs_a_b) v(rs_b) v(rs_b_b) v(cfr) v(cfr_b)
 + v(cm1) v(cm1_b) v(cm2) v(cm2_b) v(ser) v(ser_b) v(sh) v(sh_b) v(stb)

@@ -4,7 +4,7 @@ Vdd vdd 0 PWL(0 0 10u {vdd})
 Iref vdd iref PWL(0 0 10u 1u)
 Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
 Vrst rst_src 0 PWL(0 0 10u {vdd})
-.param t_w0=7u
+.param t_w0=17u
 
 * input at its common mode
 Vdiff vdiff 0 0

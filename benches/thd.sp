@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
 Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
-.param t_w0=17u
+.param t_w0=27u
 
 * gain probe after calibration: +probe in windows 44 to 51, -probe in windows 52 to 59
 * The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 24, 25 and 28, 29
@@ -31,6 +31,11 @@ Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 .tran 0.1u {t_end} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
+* Keep the tolerance that XSPICE devices ask for
+* At the analog default that the configurations set, the fast crossings read up to 2.1 dB more
+* distortion (-61.40 against -63.52 dBc at ss_low_rc), so this bench pays for the finer steps.
+set xtrtol=1
+
 * pause after the probe
 stop when time = $&t_pause
 run

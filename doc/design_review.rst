@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - minor
      - A strobe at the end of the valid interval races the Cf-reset request.
      - The strobe rises at the start of each even window, 5 us from any switch edge.
-     - The phases bench shows the strobe edge alone at that instant. Calibrate with the strobe moved by 1 us is not run yet.
+     - The phases bench shows the strobe edge alone at that instant. ``make strobe-shift`` runs calibrate at ss_cold on seed 33 with the strobe moved 1 us late and 1 us early, each patched into a copy (tests/review). Late: residual 0.488 mV, as with the strobe in place. Early: the held samples agree with the nominal run to 0.002 mV up to the bit-1 trial at +1.70 mV, which the moved strobe decided the other way, so the final code is one step higher and the residual 3.30 mV. That decision lay within the comparator's offset spread (sigma 0.98 mV), and the residual stays inside the half step plus that offset and under the 8 mV row.
    * - R11
      - minor
      - The readout OTA noise was taken with gain 1 + (Cread + Cp)/Cf where the frozen part has Cread/Cf.
@@ -130,10 +130,20 @@ The first landing was read against the specification, and the remaining plan by 
    * - V3
      - serious
      - A slip in the drawn sampler's schematic never reaches the simulation, a unit moved between overlap halves keeps the double null, and a crash is no catch.
-     - The circuit fault is a one-digit slip in the transconductor's tail degeneration, which moves the printed noise figure past its row. The layout fault wires one overlap unit to the other half of its pair, which LVS refuses.
-     - ``signoff run`` of both configurations: the circuit fault is caught by the noise row, and the layout fault by LVS.
+     - Four faults, each moving a printed figure past its row. Circuit: a one-digit slip in the transconductor's tail degeneration (noise row), and the last degeneration segment started one node early, which moves the model's Gm parameter and the gain (gain_tt row). Layout: one overlap unit wired to the other half of its pair (LVS). Logic: the half-LSB unit dropped one decision early (logic_bench row). The yield bench prints its differences from the mismatch record as figures and guards nothing.
+     - ``signoff run`` of both configurations, faults check. The segment slip read a gain of 4.507 at tt in a scratch alias run, and the logic slip 10 failures of 49 calibrations.
    * - V4
      - serious
      - The sampler's own configuration lists the sampler alone, while the channel decks included rapsic_core only, so the other cells were undefined there.
      - benches/common/channel.inc includes every cell. Signoff drops the listed cells' includes and supplies their netlists, and the calibrate command takes every cell from the sign-off netlist alone.
      - ``signoff run signoff/sampler.toml``: SIGNOFF PASS, with the rejection row read on the extraction.
+   * - L1
+     - serious
+     - rapsic_logic released ``run`` from one flop, and ``run`` gates every switch request combinationally, so a metastable release would reach all the switch drivers at once.
+     - The reset is released through two flops, so window 0 starts at the second rising clock edge after rst_n rises. Every bench moved its window 0 from 17 to 27 us (the start-up bench from 7 to 17 us), and cal_done now rises 435 us (43.5 clock periods) after rst_n.
+     - The reset test in Icarus (``reset`` bench) and every whole-channel bench in ``signoff run``, which take window 0 from valid. The offset before trim on seed 33 at ss_cold stayed at 20.565 mV.
+   * - L2
+     - minor
+     - The comparator strobed in every even window for as long as the channel ran, and its kickback was a glitch on the held output inside the valid interval.
+     - cal_sar asks for strobes only until the search ends. phase_gen registers the request at the edge that starts the next window, so window 40 gets the last strobe and the comparator stays in reset from window 41 on.
+     - The logic bench (tests/logic/calibration_bench.sv) checks in each of its 49 calibrations that no strobe comes after cal_done or while the input is connected, with the decisions and the cal_done timing. ``make strobe-shift`` for R10 was run on this logic.

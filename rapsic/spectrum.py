@@ -49,6 +49,45 @@ def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
     return float(np.hypot(coefficients[1], coefficients[2]))
 
 
+def tone_amplitudes(times, values, freqs, even_odd=False):
+    """Peak amplitudes of several tones of known, distinct frequencies, fitted together.
+
+    The fit holds a constant and every tone, and with even_odd an offset and a gain for
+    each tone that alternate from sample to sample, as in tone_amplitude.
+    """
+    times, values = _check_series(times, values)
+    freqs = [float(freq) for freq in freqs]
+    if not freqs or any(freq <= 0 for freq in freqs):
+        raise ValueError("give at least one positive tone frequency")
+    if len(set(freqs)) != len(freqs):
+        raise ValueError("tone frequencies must differ")
+    needed = 1 + 2 * len(freqs) + (1 + 2 * len(freqs) if even_odd else 0)
+    if times.size < needed + 1:
+        raise ValueError(f"{times.size} samples are too few for {len(freqs)} tones and an offset")
+
+    # build the basis: offset, then sine and cosine of each tone
+    columns = [np.ones_like(times)]
+    for freq in freqs:
+        phase = 2 * np.pi * freq * times
+        columns += [np.sin(phase), np.cos(phase)]
+    if even_odd:
+        steps = np.diff(times)
+        if np.ptp(steps) > 0.01 * steps.mean():
+            raise ValueError("even and odd samples need equally spaced sample times")
+        sign = (-1.0) ** np.round((times - times[0]) / steps.mean())
+        columns.append(sign)
+        for freq in freqs:
+            phase = 2 * np.pi * freq * times
+            columns += [sign * np.sin(phase), sign * np.cos(phase)]
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ValueError("the samples cannot separate the tones from each other and the offset")
+
+    # solve and take each tone's magnitude
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return [float(np.hypot(coefficients[1 + 2 * k], coefficients[2 + 2 * k])) for k in range(len(freqs))]
+
+
 def rejection_db(reference_amplitude, alias_amplitude):
     """Rejection of an alias tone against the reference, in dB."""
     if reference_amplitude <= 0 or alias_amplitude < 0:

@@ -5,6 +5,7 @@ module cal_sar (
     input  logic       clk,
     input  logic       run,
     input  logic       comp,
+    output logic       strobe,
     output logic       cal,
     output logic       cal_done,
     output logic [4:0] trim,
@@ -33,6 +34,11 @@ module cal_sar (
             cal      <= 1'b0;
             cal_done <= 1'b1;
         end
+
+    // Ask for comparator strobes until the search ends
+    // phase_gen registers the strobe request at the edge that starts the next window, so the request
+    // drops in window 41 and window 42, the first with cal_done high, gets no strobe.
+    assign strobe = window < DONE_WINDOW - 1;
 
     // Decide one bit in every other strobe window
     // The comparator latches on the strobe, so comp is read at the falling edge of that window.

@@ -4,6 +4,7 @@
 module phase_gen (
     input  logic clk,
     input  logic run,
+    input  logic strobe,
     output logic int_oa,
     output logic int_ca,
     output logic int_ob,
@@ -30,11 +31,11 @@ module phase_gen (
         return 4'b0001 << k;
     endfunction
 
-    function automatic logic [5:0] first_half(input logic [1:0] k);
+    function automatic logic [5:0] first_half(input logic [1:0] k, input logic strobe_on);
         case (k)
             2'd1:    return 6'b1 << RD_B;
             2'd3:    return 6'b1 << RD_A;
-            default: return 6'b1 << STB;
+            default: return strobe_on ? 6'b1 << STB : '0;
         endcase
     endfunction
 
@@ -60,7 +61,7 @@ module phase_gen (
     // Each edge updates only its own half of the pair, so the XOR moves once per edge and never pulses.
     always_ff @(posedge clk or negedge run)
         if (!run) rise_q <= 6'b1 << STB;
-        else      rise_q <= first_half(window + 2'd1) ^ fall_q;
+        else      rise_q <= first_half(window + 2'd1, strobe) ^ fall_q;
 
     always_ff @(negedge clk or negedge run)
         if (!run) fall_q <= '0;

@@ -23,7 +23,7 @@ module rapsic_logic (
     output logic       cal_done
 );
 
-    logic reset_n, run;
+    logic reset_n, released, run, strobe_on;
 
     // Buffer the reset input
     // always_comb runs once at time zero, so a reset that is low from the start, with no falling
@@ -31,15 +31,16 @@ module rapsic_logic (
     always_comb reset_n = rst_n;
 
     // Synchronise the reset release
-    // The first rising edge after rst_n rises starts window 0, so one stage is used. Nothing reads
-    // run before the falling edge half a period later, which leaves the flop 5 us to resolve.
+    // run gates every switch request, so it must never go metastable: two stages, and window 0
+    // starts at the second rising edge after rst_n rises.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) run <= 1'b0;
-        else          run <= 1'b1;
+        if (!reset_n) {run, released} <= 2'b00;
+        else          {run, released} <= {released, 1'b1};
 
     phase_gen phases (
         .clk   (clk),
         .run   (run),
+        .strobe(strobe_on),
         .int_oa(r_int_oa),
         .int_ca(r_int_ca),
         .int_ob(r_int_ob),
@@ -58,6 +59,7 @@ module rapsic_logic (
         .clk     (clk),
         .run     (run),
         .comp    (comp),
+        .strobe  (strobe_on),
         .cal     (r_cal),
         .cal_done(cal_done),
         .trim    (r_trim),

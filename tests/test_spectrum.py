@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rapsic.noise import window_weight
-from rapsic.spectrum import ideal_rejection_db, rejection_db, thd_db, tone_amplitude
+from rapsic.spectrum import ideal_rejection_db, rejection_db, thd_db, tone_amplitude, tone_amplitudes
 
 RATE = 50e3
 
@@ -114,3 +114,38 @@ def test_even_and_odd_need_equal_spacing():
     times[5] += 5e-6
     with pytest.raises(ValueError):
         tone_amplitude(times, np.sin(2 * np.pi * 1e3 * times), 1e3, even_odd=True)
+
+
+def test_two_tones_fitted_together():
+    times = 27e-6 + np.arange(25) * 20e-6
+    values = 0.2 * np.sin(2 * np.pi * 1e3 * times + 0.3) + 0.02 * np.sin(2 * np.pi * 40e3 * times - 1.1) + 0.004
+    low, high = tone_amplitudes(times, values, [1e3, 40e3])
+    assert low == pytest.approx(0.2, rel=1e-6)
+    assert high == pytest.approx(0.02, rel=1e-6)
+    swapped = tone_amplitudes(times, values, [40e3, 1e3])
+    assert swapped == pytest.approx([0.02, 0.2], rel=1e-6)
+
+
+def test_two_tones_with_even_and_odd_gain():
+    times = np.arange(40) * 20e-6
+    sign = (-1.0) ** np.arange(40)
+    values = (1 + 0.001 * sign) * (0.1 * np.sin(2 * np.pi * 1e3 * times) + 0.01 * np.cos(2 * np.pi * 40e3 * times)) + 0.002 * sign
+    low, high = tone_amplitudes(times, values, [1e3, 40e3], even_odd=True)
+    assert low == pytest.approx(0.1, rel=1e-6)
+    assert high == pytest.approx(0.01, rel=1e-6)
+
+
+def test_two_tones_refuse_bad_input():
+    times = np.arange(25) * 20e-6
+    values = np.sin(2 * np.pi * 1e3 * times)
+    with pytest.raises(ValueError):
+        tone_amplitudes(times, values, [1e3, 1e3])
+    with pytest.raises(ValueError):
+        tone_amplitudes(times, values, [])
+    with pytest.raises(ValueError):
+        tone_amplitudes(times[:4], values[:4], [1e3, 40e3])
+    with pytest.raises(ValueError):
+        tone_amplitudes(times, np.where(times > 1e-4, np.nan, values), [1e3, 40e3])
+    # 40 kHz and 10 kHz give the same samples at 50 kS/s, so they cannot be told apart
+    with pytest.raises(ValueError):
+        tone_amplitudes(times, values, [10e3, 40e3])

@@ -1,6 +1,6 @@
 * Rapsic channel on its testbench
 * The including deck defines vdd, iref, clk_src, rst_src, in_p_src, in_n_src and the parameter t_w0,
-* the start of window 0 (the first rising clock edge after rst_n rises).
+* the start of window 0 (the second rising clock edge after rst_n rises).
 
 * clock and reset through kit inverters
 Xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2

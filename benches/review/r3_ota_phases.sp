@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
 Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
-.param t_w0=17u
+.param t_w0=27u
 
 * full-scale 1 kHz on the pins; the input stays disconnected until calibration ends
 Bdiff vdiff 0 V=0.1*sin(2*pi*1e3*time)
@@ -19,8 +19,8 @@ Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 run
 let input_cm = (v(xcore.sump)+v(xcore.sumn))/2
 let tail_vsd = v(vdd)-v(xcore.xota.tail)
-meas tran input_cm_min_v min input_cm from=97u to=177u
-meas tran input_cm_max_v max input_cm from=97u to=177u
-meas tran tail_vsd_min_v min tail_vsd from=97u to=177u
+meas tran input_cm_min_v min input_cm from=107u to=187u
+meas tran input_cm_max_v max input_cm from=107u to=187u
+meas tran tail_vsd_min_v min tail_vsd from=107u to=187u
 .endc
 .end

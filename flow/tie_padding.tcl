@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# Keep a site free on each side of conb_1
+# Its nitride cut breaks npc.2 beside some cells, and the flow's own checks do not see it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -1,0 +1,102 @@
+"""Whole-channel decks for command benches"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# start of window 0: the second rising clock edge after rst_n rises at 12 us
+WINDOW0 = 27e-6
+CELL_INCLUDES = 8
+
+# waiting samples read for the offset before trim, and the first trial after them
+WAIT_SAMPLES = (175e-6, 195e-6, 215e-6)
+FIRST_TRIAL = 220e-6
+
+BODY = """
+* supply, reference, clock and reset
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 1u
+Vclk clk_src 0 PULSE(0 {{vdd}} 7u 2n 2n 4.998u 10u)
+Vrst rst_src 0 PWL(0 0 12u 0 12.002u {{vdd}})
+.param t_w0={window0}
+
+* input on the pins
+Bdiff vdiff 0 V={stimulus}
+Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
+Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+
+{core}
+{channel}
+.tran 0.1u {stop} 0 0.25u
+.save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+.control
+run
+linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+.endc
+.end
+"""
+
+
+def mismatch_header(text, seed):
+    """Header with the kit's mismatch switched on and the seed set."""
+    text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=\d+", ".param MC_MM_SWITCH=1", text)
+    text, seeds = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
+    if switches != 1 or seeds != 1:
+        raise SystemExit("the sign-off header has no single MC_MM_SWITCH or seed line to set")
+    return text
+
+
+def channel_deck(title, stimulus, stop, seed=None):
+    """The channel on its testbench, with every cell from the sign-off netlist.
+
+    With a seed, the kit's mismatch is switched on and drawn from that seed.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    core = (ROOT / "cells/rapsic_core.spice").read_text()
+    channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
+
+    # take the cells from the sign-off netlist alone, so an extracted block never meets its schematic
+    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
+    if dropped != CELL_INCLUDES:
+        raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel.inc, found {dropped}")
+
+    # copy the logic beside the deck, since ngspice lower-cases the deck and its paths
+    logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
+    channel = channel.replace(".include " + str(ROOT) + "/benches/common/logic.inc", logic)
+    body = BODY.format(window0=f"{WINDOW0 * 1e6:.0f}u", stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u")
+    if seed is not None:
+        header = mismatch_header(header, seed)
+    return title + "\n" + header + netlist + body
+
+
+def run_deck(deck, folder, name="channel.sp"):
+    """Run one deck with the logic beside it; any ngspice error stops the bench."""
+    folder = Path(folder)
+    path = folder / name
+    path.write_text(deck)
+    shutil.copy(ROOT / "build/rtl/rapsic_logic.vvp", folder / "rapsic_logic.vvp")
+    print(f"running ngspice on {path}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / (path.stem + ".log")).write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+
+
+def held_mean(channel, starts):
+    """Mean of the held samples that follow each of `starts` after window 0 by under 5 us."""
+    instants, values = channel.held()
+    picked = []
+    for start in starts:
+        target = channel.window0 + start
+        index = [k for k, t in enumerate(channel.sample_times[: instants.size]) if target < t < target + 5e-6]
+        if len(index) != 1:
+            raise SystemExit(f"no single held sample after {start * 1e6:.0f} us")
+        picked.append(values[index[0]])
+    return sum(picked) / len(picked)

@@ -47,12 +47,25 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Hysteresis of 4.5 mV at tt and 7.8 mV at ff_hot.** The comparator_offset bench ramps the input up and down in one run, and the two trip points differed by that much (1.6 mV at ss_cold). Each NAND of the SR latch loaded xp or xn with an input capacitance that followed the stored decision. Kit buffers now sit between xp, xn and the latch, and the hysteresis is under the bench's 0.08 mV step at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml comparator_offset`).
 
+- **Comparator offset followed the time steps.** At ngspice's default reltol the StrongARM's decision near its threshold depended on the time steps: trip points moved by up to 0.3 mV at ss_cold (seed 1 read 2.10 mV against 2.40 mV converged). The comparator_offset bench now sets reltol to 1e-4, which agrees with 1e-5 within 0.0002 mV. The mismatch record was regenerated with it.
+- **Comparator bench cost.** A 10 mV ramp at 0.08 mV per strobe took 540 strobes. The bench now ramps in three passes (1 mV steps over 6 mV, 0.2 mV over 1.6 mV, then 0.04 mV up and down over 0.68 mV), 71 strobes in about 4 s, within 0.015 mV of the converged long ramp.
+- **Latch output pulses near the threshold.** Both StrongARM outputs fall together at the start of a strobe, so the NAND latch briefly sees both inputs low and its output pulses high for a few ns in strobes that decide low within about 3.5 mV of the threshold. cal_sar reads comp at the falling clock edge, 5 us later, so it never sees the pulse. The comparator bench takes the last rise of a strobe and reads the input 0.1 us before the strobe, since reading at the strobe caught its kickback and put the threshold 0.8 mV low.
+
 ## Logic and phase drivers
 
 - **Unknown registers after reset.** With rst_n low from time zero Icarus never saw a falling reset edge. rst_n is buffered through always_comb, which runs once at time zero.
 - **Time reversal in the co-simulation.** A 100 ps output delay on the Icarus instance let Icarus run ahead of a time step that ngspice then rejected. The delay is 1 ns.
 - **Gaps of 19.5 ns at ff_hot.** Two outputs took their delay from the opposite RC edge. Every output now has its own RC timed on the falling edge, with R at 167 kOhm.
 - **26 s per 52 us of simulation.** The first phase driver used inv_2 drivers and buffered complements (276 transistors). It now uses inv_1 drivers with the complement from the gating NAND (158 transistors), 9.7 s per 52 us.
+
+- **Two-flop reset release and the strobe stop.** The release now passes two flops and the strobe request ends with the search, as the design review asks (L1, L2). Every bench moved its window 0 by one clock period. cal_done rises 44 rising clock edges after rst_n rises.
+- **Half unit of the wrong sign in the model.** The trim DAC's half-LSB unit lowers the output while it is on (half_mv about -1.5 mV). Taken as positive, the model's residuals fell between -4.65 and -1.55 mV. The model takes the dac_step bench's half_mv with its sign.
+- **DAC term wrapped in one bit.** `weight * (bit - 1'b1)` subtracted in one unsigned bit, so a cleared bit counted +1. Each bit is converted to real before the subtraction.
+- **A calibration case on a decision.** Offset steps of 2.587 mV put one trial 0.6 uV from the comparator's trip point, where rounding decides. The calibration testbench now fails any trial within 1 uV of the trip point, and its sweep steps 2.591 mV.
+- **A one-sample wait slip is no fault.** With 10 waiting samples in place of 11 the first decision still falls in window 22, because decisions also need window mod 4 = 2, and the testbench rightly reads no failure. The planted logic fault drops the half unit one decision early instead.
+- **Icarus limits.** `before` is a reserved word, functions take inputs only (the expected search is a task), unpacked array parameters are not supported, and a declaration with an initializer inside a loop body is initialized once.
+- **Per-corner slack from the flow.** `report_worst_slack -corner` stops with STA-0562 in this OpenROAD, which uses scenes, and the flow's final report gives one worst path over both corners and the power of the last corner only. flow/corner_report.tcl writes `report_checks -scenes` for each corner, and the bench reads power per corner from the report text.
+- **Clean route reports are empty files.** The detailed router's DRC report and antenna log are zero bytes when clean, so a lost report looked clean. The violation counts come from the route step's metrics file, and a missing key fails the flow bench.
 
 ## Testbenches
 
@@ -62,6 +75,16 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **ota_loop voided at some corners.** Its common-mode step transient starts from an operating point in which the CMFB node has no DC path, and a few netlists failed at the first time point ("timestep too small" at trimp). A nodeset on the CMFB node now guides that first point and leaves the solution alone.
 
 - **Trip points lost on the ramp's flat steps.** The comparator_offset post script required a strictly rising input and failed on the settling segments. It now splits the run at the highest input.
-- **Chatter at the threshold.** The buffered comparator flips over about three strobes at its threshold. Flips within 10 strobes count as one crossing, and wider chatter fails the run.
+- **Chatter at the threshold.** The buffered comparator seemed to flip over about three strobes at its threshold. Flips within 10 strobes count as one crossing, and wider chatter fails the run. The chatter was the simulator's tolerance, not the circuit (see the comparator's offset below): at reltol 1e-4 the bench sees one clean flip.
 
 - **The calibrate bench lost its logic in a fresh clone.** ngspice lower-cases the deck, so the absolute path to the logic's compiled image broke in a folder with capitals, and the logic never ran. The bench now copies the image beside its deck and names it by a relative path.
+
+- **DAC-step bench started 0.8 V off in common mode.** The CMFB node floated in the operating point, so the output common mode started at 0.13 V and was still 12 mV low after ten settling cycles. Every phase now starts in reset with both CMFB phases high, and six cycles leave code 0 within 0.002 mV. The bench uses reltol 1e-4, since at the default its held outputs moved by up to 0.01 mV with the time steps.
+- **Transconductor slope taken at 1e-17 V.** The DC sweep lands a hair off zero, and a slope there put gm 0.12% low and vrange at 1.38 V instead of 1.59 V. The slope is extrapolated from the two sweep points nearest zero.
+- **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
+- **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (model bench, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the ff_hot difference to 0.43 dB. The rest is not modelled. The 42 fF that couple gp and gn to the OTA side of the array (see the alias bench's entry above) are the likely part of it.
+
+## Simulation time
+
+- **Twice the run time from the co-simulation.** With any XSPICE device in a deck, ngspice cuts its truncation-error tolerance (trtol) from 7 to 1 for the whole circuit, and the channel took about 25 time points per microsecond, most of them sub-nanosecond steps around each switch edge. Both configurations now set `set xtrtol=7` in their start-up lines, which keeps the analog default and halves the CPU time of every whole-channel bench (78 s against 45 s for 250 us of the calibrate deck at tt). On the same netlists, seed 33's settled held samples at tt moved by under 0.01 mV. The alias bench at tt kept the rejection and gain of the previous CI run (52.25 dB, 4.059).
+- **Distortion and edge times need the finer steps.** At the analog default the THD bench read -64.14 dBc at ff_hot against -64.75 dBc with the reduced tolerance, and -61.40 against -63.52 dBc at the ss_low_rc crossing. The phases bench read edges of up to 14.8 ns against 2.0 ns, where the coarser steps around an edge stretch the interpolated edge. Both benches set `xtrtol=1` in their own control section and keep the tolerance that XSPICE asks for.
