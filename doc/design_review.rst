@@ -40,8 +40,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R6
      - serious
      - An 8-sample wait puts the first trial at 170 us, before the start-up row allows the output to settle.
-     - 11 samples of waiting, first decision 225 us after window 0, 42 clock cycles in all.
-     - ``startup`` at every corner: settle_us 105 us, first decision 232 us after the start of the supply ramp (``signoff run``).
+     - 11 samples of waiting, first decision 225 us after window 0, cal_done 42 clock cycles after window 0 (44 rising edges after rst_n rises, with the two-flop release of L1).
+     - ``startup`` at every corner: settle_us 95 us, first decision 242 us after the start of the supply ramp (``signoff run`` of 3113f98).
    * - R7
      - serious
      - The calibrate bench took its seed from a run that a fresh clone does not have, and a seed gives the same devices only in the same deck.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - minor
      - A strobe at the end of the valid interval races the Cf-reset request.
      - The strobe rises at the start of each even window, 5 us from any switch edge.
-     - The phases bench shows the strobe edge alone at that instant. ``make strobe-shift`` runs calibrate at ss_cold on seed 33 with the strobe moved 1 us late and 1 us early, each patched into a copy (tests/review). Late: residual 0.488 mV, as with the strobe in place. Early: the held samples agree with the nominal run to 0.002 mV up to the bit-1 trial at +1.70 mV, which the moved strobe decided the other way, so the final code is one step higher and the residual 3.30 mV. That decision lay within the comparator's offset spread (sigma 0.98 mV), and the residual stays inside the half step plus that offset and under the 8 mV row.
+     - The phases bench shows the strobe edge alone at that instant. ``make strobe-shift`` runs calibrate at ss_cold on seed 33 with the strobe moved 1 us late and 1 us early, each patched into a copy (tests/review). Late: residual 0.488 mV, as with the strobe in place. Early: the held samples agree with the nominal run to 0.002 mV up to the bit-1 trial at +1.70 mV, which the moved strobe decided the other way, so the final code is one step higher and the residual 3.30 mV. That decision lay within the comparator's offset spread (sigma 0.97 mV), and the residual stays inside the half step plus that offset and under the 8 mV row.
    * - R11
      - minor
      - The readout OTA noise was taken with gain 1 + (Cread + Cp)/Cf where the frozen part has Cread/Cf.
@@ -120,8 +120,8 @@ The first landing was read against the specification, and the remaining plan by 
    * - V1
      - fatal
      - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
-     - The comparator and DAC-step benches take seconds, the alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side.
-     - ``.ci/run`` on a clean clone: 17.0 minutes of wall time and 120 CPU minutes on eight cores, so about an hour on two.
+     - The alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side. The comparator bench takes about 4 s and the DAC-step bench about 9 s, the offset run is the yield bench's only whole-channel transient, and the model bench takes 1 and 40 kHz together in one 500 us interval after cal_done. ngspice keeps its analog truncation tolerance in every bench but THD and phases, which halves the whole-channel runs (2.05 CPU minutes per simulated ms, ``make cpu-rate``).
+     - ``.ci/run`` on a clean clone of 3113f98 with the model, yield, logic, reset and flow benches and four planted faults: 19.4 minutes of wall time and 111 CPU minutes on eight cores, so about an hour on two. Before the model and yield: 17.0 minutes and 120 CPU minutes.
    * - V2
      - fatal
      - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.

@@ -88,8 +88,10 @@ def main():
     values = residuals(run)
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.hist(values, bins=np.arange(0, max(9.0, values.max() + 0.5), 0.5), color="tab:blue")
-    for limit, style in ((8, "-"), (5, "--")):
-        axis.axvline(limit, color="tab:red", linestyle=style)
+    for limit, style, label in ((8, "-", "yield row, 8 mV"), (5, "--", "stretch row, 5 mV")):
+        axis.axvline(limit, color="tab:red", linestyle=style, label=label)
+    axis.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+    axis.legend(fontsize=8)
     axis.set_xlabel("residual output offset after calibration (mV)")
     axis.set_ylabel("seeds at ss_cold")
     figure.tight_layout()

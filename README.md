@@ -11,42 +11,50 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 ## Results
 
-Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler from its extraction (Magic, capacitance only) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. No figure comes from the behavioural model, which is not built yet.
+Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler from its extraction (Magic, capacitance only) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
 
-The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of this revision (build/signoff/rapsic/spec/values.csv). Signoff labels those rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 3113f98 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. The later revisions change documents, plots, the plot script and the pending list only. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.25 dB | 52.29 dB | 52.37 dB | alias |
+| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.25 dB | 52.27 dB | 52.37 dB | alias |
 | Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.06 | 3.41 | 4.86 | alias |
-| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -66.6 dBc | -68.3 dBc | -64.7 dBc | thd |
+| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -66.6 dBc | -68.4 dBc | -64.8 dBc | thd |
 | OTA phase margin, least of readout and hold | at least 60 deg | 88.6 deg | 88.9 deg | 88.5 deg | ota_loop |
-| Residual output offset after calibration, seed 33 | at most 8 mV | 0.24 mV | 0.49 mV | 1.86 mV | calibrate |
+| Residual output offset after calibration, seed 33 | at most 8 mV | 0.25 mV | 0.49 mV | 1.86 mV | calibrate |
+| Calibration yield, 40 seeds, model | at least 38 of 40 (stretch at 5 mV) | | 40 of 40 (40 at 5 mV) | | yield |
+| Model against transistors, 40 kHz against 1 kHz | at most 1 dB | 0.35 dB | 0.31 dB | 0.43 dB | model |
 | Transconductor common-mode loop phase margin | at least 60 deg | 88.8 deg | 88.9 deg | 89.2 deg | gm_cmfb |
-| Start-up, supply ramp to settled samples | at most 200 us | 105 us | 105 us | 105 us | startup |
+| Start-up, supply ramp to settled samples | at most 200 us | 95 us | 95 us | 95 us | startup |
 | Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 167.5 uVrms | | | noise |
 | Supply power | at most 500 uW at tt | 64 uW | | | power |
+| Logic testbench failures, calibrations checked | none, at least 32 | 0 of 49 | | | logic |
+| Unknown logic outputs after reset | none | 0 | | | reset |
+| Logic flow: route violations, setup and hold slack | none, at least 0 ns | 0, 2997 ns, 0.159 ns | | | flow |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.38 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.11 dB at tt). Most of the 48 kHz difference comes from 42 fF of coupling between the transconductor outputs and the OTA side of the drawn array (doc/notes.md).
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.37 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.10 dB at tt). Most of the 48 kHz difference comes from 42 fF of coupling between the transconductor outputs and the OTA side of the drawn array (doc/notes.md).
 
 The noise figure is a .noise estimate: 162.4 uV from the transconductor weighted by the sample window and 41.1 uV from the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it: 130 uV, 212 uV with the figure. Seed 33 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 20.565 mV (tests/cases/worst_seed.toml, from `make mismatch`).
 
-Not measured yet: the yield rows, the model's agreement, the logic's own bench, reset test and flow.
+The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the channel (the calibrate deck stopped after the waiting samples), its comparator offset and trim bit weights from the comparator_offset and dac_step decks, and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.97 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset, comparator offset and trim step.
 
-doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us).
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um (noise row, 288 uVrms), the last degeneration segment started one node early, which raises the model's Gm parameter with the transistors' gain (gain_tt row, 4.507), one overlap unit wired to the other half of its pair (LVS of the sampler), and the half-LSB unit dropped one decision early (logic_bench row, 10 failures).
 
-Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), which CI prints.
+doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
+
+Rows that are not met stand in [signoff/pending](signoff/pending), which CI prints. None stands there now.
 
 ### Mismatch
 
-`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
+`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration. The record was regenerated on this revision, whose comparator bench converges its trip points (doc/notes.md).
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|
 | Uncalibrated output offset (offset) | -0.49 mV | 9.01 mV | +20.56 mV |
-| Comparator input offset (comparator_offset) | 0.08 mV | 0.98 mV | -2.30 mV |
+| Comparator input offset (comparator_offset) | 0.06 mV | 0.97 mV | +2.39 mV |
 | Trim step per code (dac_step) | 3.074 mV | 0.063 mV | 3.224 mV |
 | Largest DNL (dac_step) | 0.17 LSB | 0.09 LSB | 0.39 LSB |
+| Half-LSB unit, on during the search (dac_step) | -1.549 mV | 0.053 mV | -1.709 mV |
 
 The bit weights spread 3.1% (bit 0) to 2.1% (bit 4). About 2.0% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. Without it bit 4 spreads 0.62% against 2.45% for bit 0, a ratio of 0.25, as sixteen times the area gives.
 
@@ -72,11 +80,11 @@ The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OB
 
 ### Range crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row. With the mends in doc/notes.md every row that those benches judge is met at every crossing on this revision: THD is -61.4 dBc at both fast crossings and -63.4 dBc at slow devices with low passives, the phase margins are 88.5 deg or more, start-up takes 105 us, and the non-overlap gaps are 21 to 38 ns. The gain, which the alias bench measures, ran 3.04 at fast devices with high passives and 5.39 at slow devices with low ones in scratch runs of the alias bench that are not part of `make crossings`.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row, from a run on revision 3113f98 (its three last crossings ran side by side, each with the target's own command). Every row that those benches judge is met at every crossing: THD is -61.5 and -61.4 dBc at the two fast crossings and -63.5 dBc at slow devices with low passives, the phase margins are 88.5 deg or more, start-up takes 95 to 115 us, and the non-overlap gaps are 21 to 38 ns with edges of 3.1 ns at most. The gain, which the alias bench measures, ran 3.04 at fast devices with high passives and 5.39 at slow devices with low ones in scratch runs of the alias bench on the previous revision, which are not part of `make crossings`.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine of this kind (with ngspice 45, Icarus Verilog, KLayout, Magic and Netgen, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT` and the `signoff` command installed):
+Two commands do all the set-up on a fresh machine of this kind (with ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT` and the `signoff` command installed):
 
 ```
 make        # the whole IP at tt with 1, 48 and 52 kHz tones: prints gain and rejection, writes build/plots/spectrum_tt.png
@@ -97,6 +105,12 @@ Longer runs are make targets, outside CI.
 | `make mismatch` | the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold; writes tests/cases/mismatch_ss_cold.toml and the worst seed to tests/cases/worst_seed.toml, which the calibrate bench uses |
 | `make crossings` | each block's shortest bench at the four range crossings; writes doc/crossings.md |
 | `make review` | the runs of the design review (doc/design_review.rst) at their corners |
+| `make strobe-shift` | calibrate at ss_cold with the comparator strobe moved 1 us late and early, each patched into a copy (design review R10) |
+| `make operation` | the operation bench at tt: settled interval inside valid, a clock stop and a reset pulse while the channel runs |
+| `make model` | compiles the model's runner into build/model/ |
+| `make logic`, `make reset` | the logic's calibration testbench and reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow/, with its violations, slack, area and power |
+| `make datasheet-plots` | doc/model_response.png and doc/residual_histogram.png from the model and yield runs of the last `signoff run` |
 | `make cpu-rate` | the CPU time of a whole-channel transient per simulated ms |
 
 ## Pins
@@ -114,7 +128,7 @@ Longer runs are make targets, outside CI.
 
 ## Timing
 
-Windows are 10 us, one clock period, and window 0 starts at the first rising clock edge after rst_n rises. The clock level tells the half of a window.
+Windows are 10 us, one clock period. The reset is released through two flops, so window 0 starts at the second rising clock edge after rst_n rises. The clock level tells the half of a window.
 
 | Window k mod 4 | Integrates on | First half | Second half |
 |---|---|---|---|
@@ -123,7 +137,7 @@ Windows are 10 us, one clock period, and window 0 starts at the first rising clo
 | 2 | OB, both halves | hold, comparator strobe | Cf reset |
 | 3 | CB | read CA + OA.b + OB.a | hold, reset CA and OA |
 
-valid is high from the middle of each odd window to the middle of the next even window. Calibration waits 11 samples, then decides one trim bit every 2 samples, MSB first, at the strobes of windows 22, 26, 30, 34 and 38. The input is reconnected and cal_done rises at the start of window 42.
+valid is high from the middle of each odd window to the middle of the next even window. Calibration waits 11 samples, then decides one trim bit every 2 samples, MSB first, at the strobes of windows 22, 26, 30, 34 and 38. The input is reconnected and cal_done rises at the start of window 42, 44 rising clock edges after rst_n rises. The comparator strobes in the even windows up to window 40 and stays in reset afterwards.
 
 ## Blocks
 
@@ -138,7 +152,26 @@ valid is high from the middle of each odd window to the middle of the next even 
 | phases | kit standard cells with a res_high_po and MIM delay per switch drive, so each switch turns on 22 to 40 ns after its conflicting switches are off |
 | rapsic_core | joins the blocks; the benches put the logic beside it |
 
-The logic (rtl/) is synthesisable SystemVerilog: phase_gen issues the phase requests from a window counter and double-edge registers, cal_sar runs the search. It reaches the analog blocks only through the phases cell.
+The logic (rtl/) is synthesisable SystemVerilog: rapsic_logic releases the reset through two flops, phase_gen issues the phase requests from a window counter and double-edge registers, and cal_sar runs the search and asks for comparator strobes until it ends. It reaches the analog blocks only through the phases cell. flow/ takes it through the kit's stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate: 203 cells, 2,067 um² of cells in a 3,771 um² core, and a power estimate of 1.71 uW at the slow corner with the tool's default switching activity (flow bench in the CI run above).
+
+## Behavioural model
+
+model/rapsic_model.sv is a real-number SystemVerilog model of the channel that runs the logic of rtl/ unchanged. It models the transconductor's Gm with a tanh input range, the transconductor's output node with its own capacitance, integration on each capacitor with the overlap halves' measured ratio, charge transfer onto Cf through the OTA's finite gain, the output offset, the trim DAC's bit weights and half unit, the comparator's offset, and the held output with valid and cal_done. It is compiled with Icarus Verilog 13 (`iverilog -g2012`), which takes real ports, and model/model_run.sv runs it from plusargs. Its parameters come from block simulations (rapsic/blocks.py) that the model and yield benches make at their corner through the sign-off header and netlist, the sampler's capacitances from its extraction. `signoff sim signoff/rapsic.toml blocks --corner C` prints them.
+
+| Parameter | tt | Block simulation |
+|---|---|---|
+| Gm | 1.541 uS | transconductor DC sweep, outputs held at VCMI |
+| Input range of the tanh | 1.59 V | same sweep |
+| CA, CB per side | 7.82, 7.86 pF | AC probes of the extracted sampler, each top plate with its wiring and switches |
+| OA.a, OA.b, OB.a, OB.b | 4.05, 4.05, 4.08, 4.07 pF | same |
+| Cf | 7.55 pF | same, plate and output driven together |
+| Summing node beyond Cf and the read set | 212 fF | same, in a readout |
+| Transconductor output node | 147 fF | transconductor and sampler AC probes and the wire estimate of rapsic_core |
+| OTA open-loop gain | 1902 | OTA at 1 mHz with its loads |
+| Offset at code 16, comparator offset | 0.37 mV, 0.00 mV | dac_step and comparator_offset decks |
+| Trim bits 0 to 4, half unit | 3.27, 6.53, 13.01, 25.93, 51.61, -1.63 mV | dac_step deck |
+
+The figures are those of the model bench at tt in the CI run (build/signoff/rapsic/spec/model/tt/parameters.json). doc/model_response.png shows the model's response with them against the formula, and doc/notes.md what the model leaves out.
 
 ## Layout of the repository
 
@@ -147,15 +180,17 @@ The logic (rtl/) is synthesisable SystemVerilog: phase_gen issues the phase requ
 | cells/ | one SPICE subcircuit per block, the reason for each size beside the device |
 | layout/ | the klayout.db script that draws the sampler |
 | rtl/ | the logic |
+| model/ | the real-number model of the channel and its runner |
+| flow/ | the logic's stock OpenROAD flow: script, configuration, constraints and hooks |
 | benches/ | ngspice testbenches, their Python post scripts and command benches; benches/review/ holds the design review's runs |
 | rapsic/ | the measurement code that the benches use |
-| tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults |
+| tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults, tests/logic/ the logic's testbench and reset test, tests/review/ the strobe patches of the design review |
 | signoff/ | the sign-off configurations of the channel and of the drawn sampler, the locked limits and the pending list |
 | crossings/ | the range crossings' configuration, outside CI |
-| doc/ | the design review's table, the design notes, the crossings' figures and the plots |
+| doc/ | the datasheet, the design review's table, the design notes, the crossings' figures and the plots |
 
 ## Simulation cost
 
-`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone with an empty HOME took 17.0 minutes of wall time and 120 CPU minutes, nearly all of it in the two `signoff run`s (932 and 1,010 s of spec checks, run together). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
+`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone of revision 3113f98 with an empty HOME took 19.4 minutes of wall time and 111 CPU minutes (6,571 s of user and 104 s of system time), nearly all of it in the two `signoff run`s: 868 s of spec checks and 285 s of planted faults for the channel, 458 s of spec checks for the sampler, run together. The yield row's 40 samples took about 30 CPU minutes of it. At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
 
-`make cpu-rate` times the power bench, a whole-channel transient of 277 us with the logic and the extracted sampler, on one thread: 5.78 CPU minutes per simulated ms, measured while other runs loaded the machine. That is above the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets). The first landing's schematic channel took 6.4 minutes per ms under the same kind of load, so the extracted array costs no more than its estimated wire loads did.
+ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings. Both configurations set it back to the analog default (`set xtrtol=7` in [spice] init), which halved the CPU time of every whole-channel bench. The THD and phases benches keep the finer steps in their own decks, since distortion and edge times moved with them (doc/notes.md). `make cpu-rate` times the power bench, a whole-channel transient of 287 us with the logic and the extracted sampler, on one thread: 2.05 CPU minutes per simulated ms, measured while `make crossings` loaded the machine. That is inside the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets), where the previous revision took 5.78.

@@ -19,20 +19,20 @@ Each line is signoff's own verdict for a specification row at a crossing.
 |---|---|
 | ss_cold_hv | row gm_cmfb_pm, met on the schematic: 88.86 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row ota_pm, met on the schematic: 88.7537 deg (at least 60) at ss_cold_hv |
-| ss_cold_hv | row startup, met on the schematic: 105.1 us (at most 200) at ss_cold_hv |
-| ss_cold_hv | row thd, met on the schematic: -66.44 dBc (at most -60) at ss_cold_hv |
+| ss_cold_hv | row startup, met on the schematic: 95.1 us (at most 200) at ss_cold_hv |
+| ss_cold_hv | row thd, met on the schematic: -66.48 dBc (at most -60) at ss_cold_hv |
 | ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.23 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row ota_pm, met on the schematic: 88.5087 deg (at least 60) at ff_hot_lv |
-| ff_hot_lv | row startup, met on the schematic: 105 us (at most 200) at ff_hot_lv |
-| ff_hot_lv | row thd, met on the schematic: -61.42 dBc (at most -60) at ff_hot_lv |
+| ff_hot_lv | row startup, met on the schematic: 115 us (at most 200) at ff_hot_lv |
+| ff_hot_lv | row thd, met on the schematic: -61.49 dBc (at most -60) at ff_hot_lv |
 | ss_low_rc | row gm_cmfb_pm, met on the schematic: 88.77 deg (at least 60) at ss_low_rc |
 | ss_low_rc | row ota_pm, met on the schematic: 88.5378 deg (at least 60) at ss_low_rc |
-| ss_low_rc | row startup, met on the schematic: 105.1 us (at most 200) at ss_low_rc |
-| ss_low_rc | row thd, met on the schematic: -63.43 dBc (at most -60) at ss_low_rc |
+| ss_low_rc | row startup, met on the schematic: 115.1 us (at most 200) at ss_low_rc |
+| ss_low_rc | row thd, met on the schematic: -63.52 dBc (at most -60) at ss_low_rc |
 | ff_high_rc | row gm_cmfb_pm, met on the schematic: 88.93 deg (at least 60) at ff_high_rc |
 | ff_high_rc | row ota_pm, met on the schematic: 88.7379 deg (at least 60) at ff_high_rc |
-| ff_high_rc | row startup, met on the schematic: 105 us (at most 200) at ff_high_rc |
-| ff_high_rc | row thd, met on the schematic: -61.42 dBc (at most -60) at ff_high_rc |
+| ff_high_rc | row startup, met on the schematic: 95 us (at most 200) at ff_high_rc |
+| ff_high_rc | row thd, met on the schematic: -61.43 dBc (at most -60) at ff_high_rc |
 
 ## Figures
 
@@ -70,46 +70,46 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| handovers | 25 | 25 | 25 | 25 |
+| handovers | 27 | 27 | 27 | 27 |
 | overlaps | 0 | 0 | 0 | 0 |
-| gap_min_ns | 37.11 | 21.39 | 22.7 | 37.52 |
-| gap_max_ns | 37.45 | 21.65 | 23.09 | 37.8 |
-| edge_max_ns | 2.082 | 1.937 | 3.11 | 2.309 |
+| gap_min_ns | 37.11 | 21.39 | 22.68 | 37.52 |
+| gap_max_ns | 37.45 | 21.65 | 23.1 | 37.8 |
+| edge_max_ns | 2.082 | 1.937 | 3.11 | 2.36 |
 
 ### comparator_offset
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| offset_mv | -0 | -0 | 0.0001 | -0 |
-| trip_rising_mv | -0.0167 | -0.0136 | -0.0139 | -0.0173 |
-| trip_falling_mv | 0.0167 | 0.0136 | 0.0141 | 0.0173 |
-| hysteresis_mv | -0.0334 | -0.0273 | -0.028 | -0.0346 |
-| resolution_mv | 0.0801 | 0.0801 | 0.0801 | 0.0802 |
+| offset_mv | -0.0046 | -0.001 | 0.0107 | 0.002 |
+| trip_rising_mv | -0.0128 | -0.0079 | 0.0042 | 0.0133 |
+| trip_falling_mv | 0.0037 | 0.0058 | 0.0171 | -0.0094 |
+| hysteresis_mv | -0.0165 | -0.0137 | -0.0129 | 0.0227 |
+| resolution_mv | 0.0401 | 0.04 | 0.04 | 0.0401 |
 
 ### dac_step
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| step_mv | 3.051 | 3.473 | 3.112 | 3.437 |
-| dnl_lsb | 0.0145 | 0.0152 | 0.0165 | 0.0151 |
-| span_low_mv | -46.92 | -53.44 | -47.85 | -52.96 |
-| span_high_mv | 47.67 | 54.23 | 48.63 | 53.59 |
-| range_mv | 94.59 | 107.7 | 96.49 | 106.5 |
-| bit0_mv | 3.091 | 3.517 | 3.151 | 3.478 |
-| bit1_mv | 6.172 | 7.024 | 6.293 | 6.947 |
-| bit2_mv | 12.31 | 14.01 | 12.56 | 13.86 |
-| bit3_mv | 24.52 | 27.91 | 25.01 | 27.62 |
-| bit4_mv | 48.8 | 55.54 | 49.77 | 54.96 |
-| half_mv | -1.538 | -1.758 | -1.576 | -1.747 |
+| step_mv | 3.051 | 3.473 | 3.112 | 3.438 |
+| dnl_lsb | 0.0144 | 0.015 | 0.0165 | 0.0148 |
+| span_low_mv | -46.91 | -53.44 | -47.85 | -52.98 |
+| span_high_mv | 47.67 | 54.23 | 48.63 | 53.6 |
+| range_mv | 94.58 | 107.7 | 96.48 | 106.6 |
+| bit0_mv | 3.086 | 3.517 | 3.162 | 3.478 |
+| bit1_mv | 6.167 | 7.024 | 6.295 | 6.949 |
+| bit2_mv | 12.3 | 14.01 | 12.56 | 13.87 |
+| bit3_mv | 24.51 | 27.92 | 25.01 | 27.63 |
+| bit4_mv | 48.79 | 55.55 | 49.77 | 54.98 |
+| half_mv | -1.549 | -1.758 | -1.574 | -1.74 |
 
 ### startup
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| settle_differential_us | 45 | 45 | 45 | 45.1 |
-| settle_common_us | 105.1 | 105 | 105.1 | 105 |
-| settle_us | 105.1 | 105 | 105.1 | 105 |
-| first_trial_us | 232.1 | 232.1 | 232.1 | 232.1 |
+| settle_differential_us | 55.1 | 55 | 55 | 55 |
+| settle_common_us | 95.1 | 115 | 115.1 | 95 |
+| settle_us | 95.1 | 115 | 115.1 | 95 |
+| first_trial_us | 242.1 | 242.1 | 242.1 | 242.1 |
 
 ### thd
 
@@ -119,7 +119,7 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 | held_plus2 | 0.274 | 0.3874 | 0.4346 | 0.2429 |
 | held_minus1 | -0.2756 | -0.3885 | -0.4351 | -0.245 |
 | held_minus2 | -0.2768 | -0.3904 | -0.4373 | -0.246 |
-| probe_gain | 3.437 | 4.852 | 5.438 | 3.05 |
-| tone_amp_v | 0.1164 | 0.08244 | 0.07355 | 0.1311 |
-| out_vpp | 0.7996 | 0.8007 | 0.8012 | 0.799 |
-| thd_db | -66.44 | -61.42 | -63.43 | -61.42 |
+| probe_gain | 3.437 | 4.852 | 5.439 | 3.05 |
+| tone_amp_v | 0.1164 | 0.08245 | 0.07355 | 0.1311 |
+| out_vpp | 0.7996 | 0.8007 | 0.8012 | 0.7989 |
+| thd_db | -66.48 | -61.49 | -63.52 | -61.43 |

@@ -26,7 +26,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Bias
 
 - **VCMI at 0.605 V at ff_hot.** A VDD divider put VCMI high exactly where the transconductor's pair has the least VSG, so its drains came within 0.2 V of its sources. VCMI is now 4 uA into a res_high_po string, 0.55 V at tt, 0.57 V at ss_cold and 0.49 V at ff_hot.
-- **Output common mode still moving at 226 us at ss_cold.** Each Cf reset dumps the output common-mode error into VCMO, whose 3.6 MOhm string (0.9 MOhm source) let it sag 20 mV, and the OTA's CMFB chased it. The VCMIN and VCMO string is now 360 kOhm, and start-up settles in 105 us at every corner.
+- **Output common mode still moving at 226 us at ss_cold.** Each Cf reset dumps the output common-mode error into VCMO, whose 3.6 MOhm string (0.9 MOhm source) let it sag 20 mV, and the OTA's CMFB chased it. The VCMIN and VCMO string is now 360 kOhm, and start-up settles in 105 us at every corner (95 us since window 0 moved one clock period later, on the sample grid of the startup bench).
 
 - **THD of -55.5 dBc at fast transistors with high resistors.** VCMI follows the poly resistance, while the transconductor pair's source follows the devices. The sign-off corners always pair slow devices with high resistors, which hid the crossing: fast, hot devices with high resistors put VCMI at 0.64 V against a pair source of 0.93 V, so the pair kept 0.11 V of V_SD at the input peak. A lower VCMI string trades this crossing against slow devices with low resistors, where the sinks run out of headroom: 83 um segments gave -54.9 and -67.3 dBc at the two crossings, 75 um -61.3 and -62.8 dBc, 70 um -62.7 and -57.7 dBc. The string is now two 75 um segments (0.50 V at tt), which with the shorter degeneration gives -61.4 dBc at both fast crossings and -63.4 dBc at slow devices with low passives (scratch runs of the thd bench). A VCMI that tracks the pair's threshold would widen this margin and is the next change to the bias.
 
@@ -83,6 +83,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Transconductor slope taken at 1e-17 V.** The DC sweep lands a hair off zero, and a slope there put gm 0.12% low and vrange at 1.38 V instead of 1.59 V. The slope is extrapolated from the two sweep points nearest zero.
 - **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
 - **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (model bench, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the ff_hot difference to 0.43 dB. The rest is not modelled. The 42 fF that couple gp and gn to the OTA side of the array (see the alias bench's entry above) are the likely part of it.
+- **Offset after a clock stop.** In the operation bench at tt the clock was held low for 102 us. After it returned, two samples were wrong by up to 519 mV, and the samples after them sat 1.15 mV below the tone fitted before the stop until the reset pulse 200 us later (`make operation`). Its cause was not run down, and the calibration that the reset pulse starts removes it. The datasheet asks for a reset pulse after a clock interruption.
 
 ## Simulation time
 

@@ -1,0 +1,103 @@
+# Rapsic anti-alias front end
+
+Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver of a wearable patch, on SKY130. It takes the differential output of the electrode demodulator, filters it with the response sinc(f·10 us)·cos²(pi·f·10 us) and holds one sample every 20 us (50 kS/s) for a 10-bit SAR ADC. The response has a double null at 50 kHz and its multiples, so tones from 48 to 52 kHz that would alias into the 2 kHz band are rejected by more than 50 dB. The differential gain is 4, so 0.2 Vpp at the input gives 0.8 Vpp at the output. At power-up the channel trims its own output offset.
+
+A transconductor turns the input into a current, which is integrated on MIM capacitors in 10 us windows. Every 20 us an OTA collects three consecutive windows, weighted 1, 2, 1, onto its feedback capacitor and holds the result. A comparator on the output and a 5-bit successive-approximation search set a trim current in the OTA during calibration.
+
+Every figure below names the run that made it and says whether it comes from the transistors or from the behavioural model. The channel's transistor benches simulate the drawn capacitor array from its extraction and every other block on its schematic (with junction areas and estimated wire loads), with the logic in Icarus. CI stands for `signoff run signoff/rapsic.toml` as `.ci/run` made it on a clean clone of revision 3113f98.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | analog input | differential, common mode 0.6 V, 0.2 Vpp full scale |
+| outp, outn | analog output | common mode VDD/2, 0.8 Vpp differential full scale, for a SAR input of 2 pF a side |
+| iref | analog input | 1 uA reference current sourced into the pin |
+| clk | digital input | 100 kHz window clock, 50% duty |
+| rst_n | digital input | low resets the logic; calibration starts when it rises |
+| valid | digital output | high while the output holds a sample |
+| cal_done | digital output | high once the trim code is set |
+
+## Timing
+
+Each clock period is one 10 us window, and window 0 starts at the second rising clock edge after rst_n rises. A sample is read onto the feedback capacitor in the first half of every odd window and held until the middle of the next even window. valid is high for the 10 us from the middle of the odd window to the middle of the even one. The held output settles to within half an LSB of a 10-bit conversion over 0.8 V (0.39 mV) 1.45 us after valid rises and stays there until valid falls, which leaves a settled interval of 8.55 us in each valid pulse (operation bench at tt, `make operation`, with the bench's SAR model of 2 pF a side sampling from 1 to 3 us after valid rises). Start the SAR's conversion inside that interval.
+
+| Quantity | Value |
+|---|---|
+| Sample rate | 50 kS/s, one sample per two clock periods |
+| valid high | 10 us, from the middle of each odd window |
+| Output settled after valid rises | 1.45 us (0.39 mV band, tt) |
+| Calibration time | cal_done rises 44 rising clock edges after rst_n rises (435 us when rst_n rises in the clock's low phase) |
+| Input during calibration | disconnected from the pins and shorted, whatever the pins carry |
+
+The calibration waits 11 samples for the bias and the common-mode loops to settle, then decides one trim bit every 2 samples, MSB first. The input is reconnected and cal_done rises at the start of window 42. The comparator is strobed only during the search, so it adds nothing to the held output afterwards.
+
+## Electrical characteristics
+
+Transistor figures at the three sign-off corners: tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 70 C, low resistors and capacitors).
+
+| Parameter | tt | ss_cold | ff_hot | Specification | Source |
+|---|---|---|---|---|---|
+| Differential gain at 1 kHz | 4.06 | 3.41 | 4.86 | 3.8 to 4.2 at tt, 3.0 to 5.6 | transistors, extracted array (alias, CI) |
+| Rejection of 48 to 52 kHz against 1 kHz | 52.25 dB | 52.27 dB | 52.37 dB | at least 30 dB | transistors, extracted array (alias, CI) |
+| 48 kHz against 1 kHz (formula 51.66 dB) | 53.19 dB | 53.10 dB | 53.59 dB | | transistors, extracted array (alias, CI) |
+| 40 kHz against 1 kHz (formula 22.81 dB) | 23.45 dB | 23.37 dB | 23.63 dB | | transistors, extracted array (model bench, CI) |
+| 40 kHz against 1 kHz, model | 23.10 dB | 23.06 dB | 23.20 dB | within 1 dB of the transistors | model (model bench, CI) |
+| THD, 1 kHz at 0.8 Vpp output | -66.6 dBc | -68.4 dBc | -64.8 dBc | at most -60 dBc | transistors, extracted array (thd, CI) |
+| Residual output offset after calibration | 0.25 mV | 0.49 mV | 1.86 mV | at most 8 mV | transistors, extracted array, with the logic (calibrate, CI) |
+| Output noise, 0 to 25 kHz, .noise estimate | 167.5 uVrms | | | at most 200 uVrms at tt | transistors, schematic (noise, CI) |
+| Sampled noise, left out of the figure above | 130 uVrms (212 uVrms with it) | | | | estimate from the same run |
+| OTA phase margin, readout and hold | 88.6 deg | 88.9 deg | 88.5 deg | at least 60 deg | transistors, schematic with its switch and capacitor loads (ota_loop, CI) |
+| Transconductor common-mode loop phase margin | 88.8 deg | 88.9 deg | 89.2 deg | at least 60 deg | transistors, schematic (gm_cmfb, CI) |
+| Start-up from the supply ramp | 95 us | 95 us | 95 us | at most 200 us | transistors, extracted array (startup, CI) |
+| Supply power, running | 64 uW | | | at most 500 uW at tt | transistors, extracted array (power, CI) |
+| Calibration yield, 40 mismatch seeds | | 40 of 40 | | at least 38 of 40 | model fed by transistor benches (yield, CI) |
+
+The residual offset is taken on mismatch seed 33, the seed with the largest uncalibrated offset of seeds 1 to 40 at ss_cold (20.56 mV before trim). The noise figure is a .noise estimate of the transconductor, weighted by the sample window, and of the OTA in the 0 to 25 kHz band of the 50 kS/s output. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen on the feedback capacitor and the array's kT/C) is left out of the figure and given beside it.
+
+## Response
+
+![model response](model_response.png)
+
+The plot shows the behavioural model with its parameters from the block simulations of the CI run at tt, against the ideal response. The model's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.43 dB at every corner. The transistors attenuate 40 kHz 23.45 dB below 1 kHz at tt, where the ideal response gives 22.81 dB, and reject 48 and 52 kHz by 52.25 dB at least. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The coupling from the transconductor's outputs to the OTA side of the drawn array, which adds up to 1.5 dB of rejection at 48 kHz, is not.
+
+## Mismatch and calibration
+
+`make mismatch` runs the offset, comparator and trim DAC benches on mismatch seeds 1 to 40 at ss_cold (tests/cases/mismatch_ss_cold.toml).
+
+| Figure | Mean | Sigma | Worst |
+|---|---|---|---|
+| Uncalibrated output offset | -0.49 mV | 9.01 mV | +20.56 mV |
+| Comparator input offset | 0.06 mV | 0.97 mV | +2.39 mV |
+| Trim step per code | 3.074 mV | 0.063 mV | 3.224 mV |
+| Half-LSB unit during the search | -1.549 mV | 0.053 mV | -1.709 mV |
+
+The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. All 40 seeds calibrate to 8 mV or less within 64 clock cycles (44 in every case), and all 40 to 5 mV or less. The largest residual is 3.97 mV (CI).
+
+![residual histogram](residual_histogram.png)
+
+## Power and area
+
+| Quantity | Value | Source |
+|---|---|---|
+| Supply power at tt, running | 64.1 uW, the 1 uA reference included | power bench, CI |
+| Drawn capacitor array and switches | 554.0 by 363.6 um (0.201 mm²) | layout/sampler.py |
+| Logic, placed and routed on sky130hd | 2,067 um² of cells in a 3,771 um² core, 203 cells | flow bench, CI |
+| Logic power estimate | 1.71 uW at the slow corner, with the tool's default switching activity | flow bench, CI |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Input common mode | 0.6 V |
+| Reference | 1 uA into iref |
+| Clock | 100 kHz, 50% duty |
+
+At power-up the channel needs its supply, the 1 uA reference and a running clock. rst_n may rise with the supply. From a 10 us supply ramp with rst_n rising with it, the bias, both common-mode loops and the held samples settle within 95 us (startup bench, CI), before the first trim decision. The input pins need not be at rest during calibration, because they are disconnected until cal_done rises (design review R4).
+
+When the clock stops, the logic stops in its state. In the operation bench at tt the clock was held low for 102 us from just after a falling edge. valid stayed low and the output sat at zero, in its Cf-reset state. After the clock returned, the first 2 samples were wrong by up to 519 mV. The samples after them, up to the reset pulse 200 us later, averaged 1.15 mV below the tone fitted before the stop, an offset that the next calibration removes. After a clock interruption, pulse rst_n to calibrate again.
+
+A low pulse on rst_n while the channel runs resets the logic at once: in the same run a 20 us pulse dropped cal_done within 0.05 us, valid stayed low through the pulse, and the calibration ran again, raising cal_done 435 us after rst_n rose. The samples then followed the input tone within 0.26 mV of the fit taken before the pulse.
