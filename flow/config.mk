@@ -12,9 +12,11 @@ KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Repair hold with margin, since the flow repairs one corner and the fast one binds hold
 export HOLD_SLACK_MARGIN = 0.1
 
 # Size the core
+# About 200 cells: a loose core leaves room for taps and repair buffers and routes without detours.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 

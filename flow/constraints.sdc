@@ -3,10 +3,13 @@
 current_design rapsic_logic
 
 set clk_period 10000.0
+# The analog side gets a fifth of the period at each port. comp settles some 5 us before the
+# falling edge that reads it, and the phase drivers add tens of ns.
 set io_fraction 0.2
 
 # Window clock
 create_clock -name clk -period $clk_period [get_ports clk]
+# Uncertainty for the jitter of an off-chip 100 kHz source through two kit inverters
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 

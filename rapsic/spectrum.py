@@ -17,6 +17,14 @@ def _check_series(times, values):
     return times, values
 
 
+def _alternating(times):
+    """+1 and -1 on even and odd samples, which must be equally spaced."""
+    steps = np.diff(times)
+    if np.ptp(steps) > 0.01 * steps.mean():
+        raise ValueError("even and odd samples need equally spaced sample times")
+    return (-1.0) ** np.round((times - times[0]) / steps.mean())
+
+
 def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
     """Peak amplitude of a tone of known frequency, by least squares.
 
@@ -36,10 +44,7 @@ def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
         phase = 2 * np.pi * order * freq * times
         columns += [np.sin(phase), np.cos(phase)]
     if even_odd:
-        steps = np.diff(times)
-        if np.ptp(steps) > 0.01 * steps.mean():
-            raise ValueError("even and odd samples need equally spaced sample times")
-        sign = (-1.0) ** np.round((times - times[0]) / steps.mean())
+        sign = _alternating(times)
         phase = 2 * np.pi * freq * times
         columns += [sign, sign * np.sin(phase), sign * np.cos(phase)]
     basis = np.column_stack(columns)
@@ -71,10 +76,7 @@ def tone_amplitudes(times, values, freqs, even_odd=False):
         phase = 2 * np.pi * freq * times
         columns += [np.sin(phase), np.cos(phase)]
     if even_odd:
-        steps = np.diff(times)
-        if np.ptp(steps) > 0.01 * steps.mean():
-            raise ValueError("even and odd samples need equally spaced sample times")
-        sign = (-1.0) ** np.round((times - times[0]) / steps.mean())
+        sign = _alternating(times)
         columns.append(sign)
         for freq in freqs:
             phase = 2 * np.pi * freq * times

@@ -82,7 +82,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **DAC-step bench started 0.8 V off in common mode.** The CMFB node floated in the operating point, so the output common mode started at 0.13 V and was still 12 mV low after ten settling cycles. Every phase now starts in reset with both CMFB phases high, and six cycles leave code 0 within 0.002 mV. The bench uses reltol 1e-4, since at the default its held outputs moved by up to 0.01 mV with the time steps.
 - **Transconductor slope taken at 1e-17 V.** The DC sweep lands a hair off zero, and a slope there put gm 0.12% low and vrange at 1.38 V instead of 1.59 V. The slope is extrapolated from the two sweep points nearest zero.
 - **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
-- **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (model bench, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the ff_hot difference to 0.43 dB. The rest is not modelled. The 42 fF that couple gp and gn to the OTA side of the array (see the alias bench's entry above) are the likely part of it.
+- **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml model` at each corner, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt in the blocks bench: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the differences to 0.35, 0.31 and 0.43 dB (CI run of 3113f98). The rest is not modelled. The 42 fF that couple gp and gn to the OTA side of the array (see the alias bench's entry above) are the likely part of it.
 - **Offset after a clock stop.** In the operation bench at tt the clock was held low for 102 us. After it returned, two samples were wrong by up to 519 mV, and the samples after them sat 1.15 mV below the tone fitted before the stop until the reset pulse 200 us later (`make operation`). Its cause was not run down, and the calibration that the reset pulse starts removes it. The datasheet asks for a reset pulse after a clock interruption.
 
 ## Simulation time
