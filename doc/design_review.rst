@@ -121,7 +121,7 @@ The first landing was read against the specification, and the remaining plan by 
      - fatal
      - CI time: the yield row's 40 samples, the model bench and the sampler configuration's own rejection bench, run after the channel's configuration, would take CI to 37 to 45 minutes before the extracted array's slowdown.
      - The alias bench's tone intervals are 500 us each, a half period of the reference and a whole period of each alias, where they were 600 and 560 us (the reference fit carries even and odd sample terms instead of harmonics, see doc/notes.md), and ``make test`` runs the two configurations side by side. The comparator bench takes about 4 s and the DAC-step bench about 9 s, the offset run is the yield bench's only whole-channel transient, and the model bench takes 1 and 40 kHz together in one 500 us interval after cal_done. ngspice keeps its analog truncation tolerance in every bench but THD and phases, which halves the whole-channel runs (2.05 CPU minutes per simulated ms, ``make cpu-rate``).
-     - ``.ci/run`` on a clean clone of 3113f98 with the model, yield, logic, reset and flow benches and four planted faults: 19.4 minutes of wall time and 111 CPU minutes on eight cores, so about an hour on two. Before the model and yield: 17.0 minutes and 120 CPU minutes.
+     - ``.ci/run`` on clean clones with the model, yield, logic, reset and flow benches and four planted faults: 19.4 minutes of wall time and 111 CPU minutes on eight cores (3113f98), and 19.5 minutes and 120 CPU minutes (99daaa9), so about an hour on two. Before the model and yield: 17.0 minutes and 120 CPU minutes.
    * - V2
      - fatal
      - ngspice draws mismatch in netlist order, so the mult fix and the extracted array's new devices moved every seed's offset and the calibrate bench's 0.1 mV guard failed at ss_cold.

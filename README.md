@@ -191,6 +191,6 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 ## Simulation cost
 
-`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone of revision 3113f98 with an empty HOME took 19.4 minutes of wall time and 111 CPU minutes (6,571 s of user and 104 s of system time), nearly all of it in the two `signoff run`s: 868 s of spec checks and 285 s of planted faults for the channel, 458 s of spec checks for the sampler, run together. The yield row's 40 samples took about 30 CPU minutes of it. At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
+`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone of revision 99daaa9 with an empty HOME took 19.5 minutes of wall time and 120 CPU minutes (7,073 s of user and 107 s of system time), nearly all of it in the two `signoff run`s: 951 s of spec checks and 205 s of planted faults for the channel, 500 s of spec checks for the sampler, run together. Its figures equal those of the table, from the run on 3113f98, which took 19.4 minutes and 111 CPU minutes. The yield row's 40 samples take about 30 CPU minutes (43 s of CPU a sample in a two-sample trial). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
 
 ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings. Both configurations set it back to the analog default (`set xtrtol=7` in [spice] init), which halved the CPU time of every whole-channel bench. The THD and phases benches keep the finer steps in their own decks, since distortion and edge times moved with them (doc/notes.md). `make cpu-rate` times the power bench, a whole-channel transient of 287 us with the logic and the extracted sampler, on one thread: 2.05 CPU minutes per simulated ms, measured while `make crossings` loaded the machine. That is inside the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets), where the previous revision took 5.78.
