@@ -6,11 +6,11 @@ LAYOUT_GDS := build/layout/sampler.gds
 .PHONY: layout layout-image
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/sampler.py
+$(LAYOUT_GDS): layout/sampler.py layout/kit.py
 	$(PYTHON_EXE) layout/sampler.py --gds $@
 
 # picture for the documents, committed
-layout-image: layout/sampler.py
+layout-image: layout/sampler.py layout/kit.py
 	$(PYTHON_EXE) layout/sampler.py --gds $(LAYOUT_GDS) --png doc/sampler_layout.png
 
 # sign-off reads the drawn sampler

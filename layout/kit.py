@@ -1,0 +1,247 @@
+"""Kit primitives for the drawn cells"""
+
+import os
+import struct
+import zlib
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+}
+
+SD = 0.5  # diffusion between gates, contacted
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Pen:
+    """Draws boxes in a cell through a transformation."""
+
+    def __init__(self, layout, cell, trans=None):
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.DTrans()
+
+    def moved(self, trans):
+        return Pen(self.layout, self.cell, self.trans * trans)
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(shape.transformed(self.trans))
+
+    def square(self, name, cx, cy, size):
+        self.box(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def text(self, name, label, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.layer(name)).insert(db.DText(label, db.DTrans(point.x, point.y)))
+
+
+# via stacks, each cut with its landing pads
+def via1(pen, x, y):
+    pen.square("met1", x, y, 0.32)
+    pen.square("via1", x, y, 0.15)
+    pen.square("met2", x, y, 0.4)
+
+
+def via2(pen, x, y):
+    pen.square("met2", x, y, 0.4)
+    pen.square("via2", x, y, 0.2)
+    pen.square("met3", x, y, 0.5)
+
+
+def via3(pen, x, y):
+    pen.square("met3", x, y, 0.5)
+    pen.square("via3", x, y, 0.2)
+    pen.square("met4", x, y, 0.5)
+
+
+def vertical(pen, layer, x, y1, y2, width=0.4):
+    pen.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def contact_rows(height, margin=0.1, size=0.17, pitch=0.34):
+    count = int((height - 2 * margin - size) / pitch + 1e-9) + 1
+    span = size + (count - 1) * pitch
+    start = snap((height - span) / 2)
+    return [start + k * pitch for k in range(count)], start, start + span
+
+
+def mosfet(pen, x0, y0, flavour, w, l, fingers):
+    """Draws a MOSFET with gates up, sources to a bar below and drains on second metal.
+
+    Returns the points where the gate, drain and source verticals leave the device.
+    """
+    width = snap(w / fingers)
+    length = fingers * l + (fingers + 1) * SD
+    x_end = x0 + length
+    pen.box("diff", x0, y0, x_end, y0 + width)
+
+    # implants and wells
+    select = "psdm" if flavour.startswith("pfet") else "nsdm"
+    pen.box(select, x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + width + 0.125)
+    if "lvt" in flavour:
+        pen.box("lvtn", x0 - 0.25, y0 - 0.35, x_end + 0.25, y0 + width + 0.35)
+
+    # gates and their strap
+    strap_low = y0 + width + 0.25
+    strap_high = strap_low + 0.37
+    gate_xs = [x0 + SD + k * (l + SD) for k in range(fingers)]
+    for gx in gate_xs:
+        pen.box("poly", gx, y0 - 0.2, gx + l, strap_high)
+    pen.box("poly", gate_xs[0] - 0.11, strap_low, gate_xs[-1] + l + 0.11, strap_high)
+    contact_y = strap_low + 0.1
+    contact_xs = [gx + l / 2 - 0.085 for gx in gate_xs]
+    for cx in contact_xs:
+        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    pen.box("npc", contact_xs[0] - 0.1, strap_low, contact_xs[-1] + 0.27, strap_high)
+    pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
+    gate_x = x0 - 0.8
+    pen.box("met1", gate_x - 0.16, contact_y - 0.06, contact_xs[-1] + 0.23, contact_y + 0.23)
+    via1(pen, gate_x, contact_y + 0.085)
+
+    # source and drain columns
+    rows, low, high = contact_rows(width)
+    metal_rows, metal_low, metal_high = contact_rows(width, pitch=0.38)
+    low, high = min(low, metal_low), max(high, metal_high)
+    drain_xs = []
+    for column in range(fingers + 1):
+        cx = x0 + SD / 2 + column * (l + SD)
+        for ry in rows:
+            pen.box("licon", cx - 0.085, y0 + ry, cx + 0.085, y0 + ry + 0.17)
+        for ry in metal_rows:
+            pen.box("mcon", cx - 0.085, y0 + ry, cx + 0.085, y0 + ry + 0.17)
+        pen.box("li", cx - 0.085, y0 + low - 0.08, cx + 0.085, y0 + high + 0.08)
+        if column % 2 == 0:
+            pen.box("met1", cx - 0.16, y0 - 0.9, cx + 0.16, y0 + high + 0.06)
+        else:
+            pen.box("met1", cx - 0.16, y0 + low - 0.06, cx + 0.16, y0 + high + 0.06)
+            pen.box("met2", cx - 0.2, y0 + low - 0.06, cx + 0.2, y0 + high + 0.06)
+            vias, _, _ = contact_rows(high - low + 0.12, margin=0.09, size=0.15, pitch=0.35)
+            for vy in vias:
+                pen.box("via1", cx - 0.075, y0 + low - 0.06 + vy, cx + 0.075, y0 + low - 0.06 + vy + 0.15)
+            drain_xs.append(cx)
+    if len(drain_xs) > 1:
+        mid = y0 + width / 2
+        pen.box("met2", drain_xs[0] - 0.2, mid - 0.2, drain_xs[-1] + 0.2, mid + 0.2)
+
+    # source bar
+    source_x = x_end + 0.6
+    pen.box("met1", x0 + SD / 2 - 0.16, y0 - 0.9, source_x + 0.16, y0 - 0.5)
+    via1(pen, source_x, y0 - 0.7)
+
+    return {
+        "g": (gate_x, contact_y + 0.085),
+        "d": (drain_xs[-1], y0 + low - 0.06),
+        "s": (source_x, y0 - 0.7),
+        "x_end": x_end,
+    }
+
+
+def tap_strip(pen, x1, x2, y, kind):
+    """Draws a substrate or well tap strip with first metal over it."""
+    pen.box("tap", x1, y, x2, y + 0.6)
+    pen.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.725)
+    contact_y = y + 0.215
+    count = int((x2 - x1 - 0.4 - 0.17) / 0.5) + 1
+    for k in range(count):
+        cx = x1 + 0.2 + 0.5 * k
+        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    last = x1 + 0.2 + 0.5 * (count - 1)
+    pen.box("li", x1 + 0.12, contact_y - 0.08, last + 0.25, contact_y + 0.25)
+    pen.box("met1", x1, y + 0.1, x2, y + 0.5)
+
+
+def mim_unit(pen, x, y, size, strip, strip_vias, tie=None):
+    """Draws one MIM unit's capacitor layer and top plate; tie names a side for a dummy's tie to the bottom plate."""
+    pen.box("capm", x, y, x + size, y + size)
+
+    # Contact the top plate along one edge only: Magic counts fourth metal over
+    # the capacitor layer as coupling to the bottom plate, which the capacitor
+    # layer shields in silicon.
+    pen.box("met4", x + 0.195, y + 0.195, x + strip, y + size - 0.195)
+    for vy in strip_vias:
+        pen.square("via3", x + 1.05, y + vy, 0.2)
+
+    middle = size / 2
+    if tie == "left":
+        pen.box("met4", x - 1.6, y + middle - 1.0, x + 0.5, y + middle + 1.0)
+        via3(pen, x - 1.1, y + middle)
+    elif tie == "top":
+        pen.box("met4", x - 0.5, y + size - 1.0, x + middle + 1.0, y + size + 1.6)
+        via3(pen, x + middle, y + size + 1.1)
+    elif tie == "bottom":
+        pen.box("met4", x - 0.5, y - 1.6, x + middle + 1.0, y + 1.0)
+        via3(pen, x + middle, y - 1.1)
+
+
+def port(pen, name, x, y):
+    pen.square("met3.pin", x, y, 0.4)
+    pen.text("met3.pin", name, x, y)
+    pen.text("met3.label", name, x, y)
+
+
+def write_png(layout_path, png_path, shown, comment, size=(1000, 700)):
+    """Writes a picture of the layout with only the named layers visible."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(layout_path, True)
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+
+    numbers = {LAYERS[name] for name in shown}
+    for node in view.each_layer():
+        node.visible = (node.source_layer, node.source_datatype) in numbers
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png_path, *size)
+    stamp_png(png_path, comment)
+
+
+def stamp_png(path, comment):
+    """Adds a text chunk naming the command that made the picture."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    payload = b"Comment\0" + comment.encode("latin-1")
+    chunk = struct.pack(">I", len(payload)) + b"tEXt" + payload
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + payload) & 0xFFFFFFFF)
+    header_end = 8 + 25
+    with open(path, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
