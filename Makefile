@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all main test setup pytest signoff pending mismatch review strobe-shift operation datasheet-plots cpu-rate clean
+.PHONY: all main test setup pytest signoff pending mismatch offset-agreement review strobe-shift operation datasheet-plots cpu-rate ci-cost clean
 
 all: main
 
@@ -53,6 +53,10 @@ pending:
 mismatch: rtl layout
 	$(PYTHON) scripts/mismatch.py --corner ss_cold --samples 40 --out-record tests/cases/mismatch_ss_cold.toml --out-worst tests/cases/worst_seed.toml
 
+# offset before trim from the short deck and from the channel deck with the logic, worst seed and seed 7 at ss_cold
+offset-agreement: rtl layout
+	$(SIGNOFF) sim signoff/rapsic.toml offset_agreement --corner ss_cold --out build/offset_agreement
+
 # runs that the design review asks for, outside CI
 review: rtl layout
 	$(PYTHON) scripts/review.py
@@ -69,9 +73,13 @@ operation: rtl layout
 datasheet-plots: model
 	$(PYTHON) scripts/plot_model.py --run build/signoff/rapsic --out doc
 
-# CPU time of a full-channel transient per simulated ms
+# CPU time of a full-channel transient per simulated ms, against the fixed yardstick deck
 cpu-rate: rtl layout
 	$(PYTHON) scripts/cpu_rate.py
+
+# CPU time of `make test` by configuration and bench, sampled from its processes
+ci-cost:
+	$(PYTHON) scripts/cpu_watch.py --out build/ci_cost.tsv -- $(MAKE) test
 
 clean:
 	rm -rf build

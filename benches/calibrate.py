@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rapsic.channel import Channel
-from rapsic.channel_deck import FIRST_TRIAL, WAIT_SAMPLES, WINDOW0, channel_deck, held_mean, mismatch_header  # noqa: F401
+from rapsic.channel_deck import FIRST_TRIAL, WAIT_SAMPLES, WINDOW0, channel_deck, held_mean
 from rapsic.channel_deck import run_deck as deck_runner
 
 RECORD = ROOT / "tests/cases/worst_seed.toml"
@@ -61,7 +61,6 @@ def compare_seeds(seeds):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--offset-only", action="store_true", help="stop after the waiting samples")
     parser.add_argument("--stimulus", choices=sorted(STIMULI), default="shorted")
     parser.add_argument("--compare-seeds", help="comma-separated seeds (or worst) whose offset must equal the record's")
     args = parser.parse_args()
@@ -72,24 +71,15 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if args.offset_only:
-        if "SIGNOFF_SEED" not in os.environ:
-            raise SystemExit("the offset bench runs only as a mismatch sample (--samples)")
-        seed = int(os.environ["SIGNOFF_SEED"])
-        stop = WINDOW0 + FIRST_TRIAL
-    else:
-        record = tomllib.loads(RECORD.read_text())
-        seed = int(record["seed"])
-        stop = WINDOW0 + 520e-6
+    record = tomllib.loads(RECORD.read_text())
+    seed = int(record["seed"])
+    stop = WINDOW0 + 520e-6
     print(f"seed {seed}, stimulus {args.stimulus}", flush=True)
 
     run_deck(build_deck(seed, gated(args.stimulus), stop), folder)
     channel = Channel(folder / "channel.txt", vdd)
     before = held_mean(channel, WAIT_SAMPLES) * 1e3
-    print(f"offset_mv = {before:.4f}")
     print(f"seed = {seed}")
-    if args.offset_only:
-        return
 
     if channel.cal_done is None:
         raise SystemExit("cal_done never rose")

@@ -15,7 +15,9 @@ from rapsic.blocks import (  # noqa: E402
     comparator_threshold, ota_gain, sampler_capacitances, transconductor, transconductor_node, trim_dac,
 )
 from rapsic.channel import Channel  # noqa: E402
-from rapsic.channel_deck import FIRST_TRIAL, WAIT_SAMPLES, WINDOW0, channel_deck, held_mean, mismatch_header, run_deck  # noqa: E402
+from rapsic.channel_deck import (  # noqa: E402
+    OFFSET_SAMPLES, OFFSET_STOP, WINDOW0, held_mean, mismatch_header, offset_deck, run_deck,
+)
 from rapsic.model import compile_model, run_model  # noqa: E402
 
 RECORD = ROOT / "tests/cases/mismatch_ss_cold.toml"
@@ -36,11 +38,11 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     print(f"seed {seed}", flush=True)
 
-    # take the offset before trim from the channel, stopped after the waiting samples
+    # take the offset before trim from the short offset deck
     channel_folder = folder / "offset"
     channel_folder.mkdir(exist_ok=True)
-    run_deck(channel_deck("Offset before trim on a mismatch seed", "0", WINDOW0 + FIRST_TRIAL, seed), channel_folder)
-    offset = held_mean(Channel(channel_folder / "channel.txt", vdd), WAIT_SAMPLES)
+    run_deck(offset_deck("Offset before trim on a mismatch seed", OFFSET_STOP, seed), channel_folder, "offset.sp", logic=False)
+    offset = held_mean(Channel(channel_folder / "channel.txt", vdd), OFFSET_SAMPLES)
 
     # take the comparator's threshold, the trim weights and the signal path from the short benches
     parameters = {}

@@ -75,12 +75,13 @@ def channel_deck(title, stimulus, stop, seed=None):
     return title + "\n" + header + netlist + body
 
 
-def run_deck(deck, folder, name="channel.sp"):
-    """Run one deck with the logic beside it; any ngspice error stops the bench."""
+def run_deck(deck, folder, name="channel.sp", logic=True):
+    """Run one deck, with the logic beside it where it has one; any ngspice error stops the bench."""
     folder = Path(folder)
     path = folder / name
     path.write_text(deck)
-    shutil.copy(ROOT / "build/rtl/rapsic_logic.vvp", folder / "rapsic_logic.vvp")
+    if logic:
+        shutil.copy(ROOT / "build/rtl/rapsic_logic.vvp", folder / "rapsic_logic.vvp")
     print(f"running ngspice on {path}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / (path.stem + ".log")).write_text(result.stdout + result.stderr)
@@ -100,3 +101,77 @@ def held_mean(channel, starts):
             raise SystemExit(f"no single held sample after {start * 1e6:.0f} us")
         picked.append(values[index[0]])
     return sum(picked) / len(picked)
+
+
+# Short offset deck: the logic's requests from sources, from an operating point mid-run
+OFFSET_WINDOW0 = 12e-6
+# Held samples read for the offset, and the end of the run. From an operating point with both CMFB
+# phases high the held samples agree with the channel deck's waiting samples from the third on.
+OFFSET_SAMPLES = (55e-6, 75e-6, 95e-6)
+OFFSET_STOP = OFFSET_WINDOW0 + 100e-6
+OFFSET_CLOCK_DELAY = 2e-6
+CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 0}
+
+OFFSET_BODY = """
+* supply, reference, clock and a released reset
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 1u
+Vclk clk_src 0 PULSE(0 {{vdd}} {clock_delay} 2n 2n 4.998u 10u)
+Vrst rst_src 0 {{vdd}}
+.param t_w0={window0}
+
+* input on the pins
+Bdiff vdiff 0 V={stimulus}
+Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
+Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+
+{core}
+{channel}
+* Start with both CMFB phases high
+* The operating point then ties the OTA's outputs to VCMO and its CMFB node to the reference,
+* which would otherwise float.
+.ic {initial}
+.tran 0.1u {stop} 0 0.25u
+.save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+.control
+run
+linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
+.endc
+.end
+"""
+
+
+def offset_deck(title, stop, seed=None, stimulus="0"):
+    """The channel with the logic's waiting state from sources, trim 10000 with the half unit on.
+
+    Every device line of the channel testbench stays in its order, so a seed draws the same
+    mismatch as in channel_deck; only the co-simulated logic and its bridges are replaced.
+    """
+    from rapsic.logic_sources import schedule, sources
+
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    core = (ROOT / "cells/rapsic_core.spice").read_text()
+    channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
+    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
+    if dropped != CELL_INCLUDES:
+        raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel.inc, found {dropped}")
+
+    # the requests that the logic would issue, clock edges before window 0 included
+    edges = [(OFFSET_CLOCK_DELAY + 1e-9, True), (OFFSET_CLOCK_DELAY + 5e-6 + 1e-9, False)]
+    events = schedule(OFFSET_WINDOW0 + 1e-9, stop, edges)
+    logic = "* logic requests from sources\n" + sources(events)
+    channel, replaced = re.subn(r"(?m)^\.include \S+/benches/common/logic\.inc\s*$", lambda _: logic, channel)
+    if replaced != 1:
+        raise SystemExit("channel.inc has no single include of the logic")
+
+    body = OFFSET_BODY.format(
+        clock_delay=f"{OFFSET_CLOCK_DELAY * 1e6:.0f}u", window0=f"{OFFSET_WINDOW0 * 1e6:.0f}u",
+        stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u",
+        initial=" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()),
+    )
+    if seed is not None:
+        header = mismatch_header(header, seed)
+    return title + "\n" + header + netlist + body
