@@ -105,10 +105,12 @@ def held_mean(channel, starts):
 
 # Short offset deck: the logic's requests from sources, from an operating point mid-run
 OFFSET_WINDOW0 = 12e-6
-# Held samples read for the offset, and the end of the run. From an operating point with both CMFB
-# phases high the held samples agree with the channel deck's waiting samples from the third on.
-OFFSET_SAMPLES = (55e-6, 75e-6, 95e-6)
-OFFSET_STOP = OFFSET_WINDOW0 + 100e-6
+# Held samples read for the offset, and the end of the run
+# From an operating point with both CMFB phases high the fifth to seventh held samples agree with
+# the channel deck's waiting samples within about 0.03 mV. The third still carried 0.75 mV of the
+# start's settling on seed 7 at ss_cold.
+OFFSET_SAMPLES = (95e-6, 115e-6, 135e-6)
+OFFSET_STOP = OFFSET_WINDOW0 + 140e-6
 OFFSET_CLOCK_DELAY = 2e-6
 CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 0}
 
