@@ -14,8 +14,12 @@ REQUESTS = ["r_int_oa", "r_int_ca", "r_int_ob", "r_int_cb", "r_rd_a", "r_rd_b", 
 INTEGRATE = ["r_int_oa", "r_int_ca", "r_int_ob", "r_int_cb"]
 
 
-def levels(window, second_half, trim=0b10000, half=1):
-    """Request levels while the logic runs, in window `window` (counted from 0) and its half."""
+def levels(window, second_half, trim=0b10000, half=1, calibrating=True):
+    """Request levels while the logic runs, in window `window` (counted from 0) and its half.
+
+    Calibrating, the input is shorted and the comparator strobes; otherwise the search has ended
+    with the trim code and half unit given, the input is connected and cal_done is high.
+    """
     state = dict.fromkeys(REQUESTS, 0)
     phase = window % 4
     state[INTEGRATE[phase]] = 1
@@ -25,49 +29,52 @@ def levels(window, second_half, trim=0b10000, half=1):
             state["r_rd_b"] = 1
         elif phase == 3:
             state["r_rd_a"] = 1
-        elif window < STROBE_WINDOWS:
+        elif calibrating and window < STROBE_WINDOWS:
             state["r_stb"] = 1
     else:
         state["r_rs_b" if phase == 1 else "r_rs_a" if phase == 3 else "r_cfr"] = 1
     # valid follows window[0] from each falling edge on
     state["valid"] = int(window % 2 == 1) if second_half else int(window >= 1 and window % 2 == 0)
-    state["r_cal"] = 1
+    state["r_cal"] = int(calibrating)
+    state["cal_done"] = int(not calibrating)
     for bit in range(5):
         state[f"r_trim{bit}"] = (trim >> bit) & 1
     state["r_half"] = half
     return state
 
 
-def reset_levels(clock_high, trim=0b10000, half=1):
+def reset_levels(clock_high, trim=0b10000, half=1, calibrating=True):
     """Request levels before the logic runs: CB integrates, A resets, and the CMFB follows the clock."""
     state = dict.fromkeys(REQUESTS, 0)
     state["r_int_cb"] = 1
     state["r_rs_a"] = 1
     state["r_cm"] = int(clock_high)
-    state["r_cal"] = 1
+    state["r_cal"] = int(calibrating)
+    state["cal_done"] = int(not calibrating)
     for bit in range(5):
         state[f"r_trim{bit}"] = (trim >> bit) & 1
     state["r_half"] = half
     return state
 
 
-def schedule(window0, stop, reset_edges=()):
+def schedule(window0, stop, reset_edges=(), **state):
     """Request levels at each clock edge: a list of (time, levels), first entry at time zero.
 
-    reset_edges are the clock edges before window 0, each (time, clock_high).
+    reset_edges are the clock edges before window 0, each (time, clock_high); state holds trim,
+    half and calibrating for every entry.
     """
-    events = [(0.0, reset_levels(False))]
+    events = [(0.0, reset_levels(False, **state))]
     for time, clock_high in reset_edges:
-        events.append((time, reset_levels(clock_high)))
+        events.append((time, reset_levels(clock_high, **state)))
     window = 0
     while True:
         start = window0 + window * CLOCK_PERIOD
         if start > stop:
             break
-        events.append((start, levels(window, False)))
+        events.append((start, levels(window, False, **state)))
         middle = start + CLOCK_PERIOD / 2
         if middle <= stop:
-            events.append((middle, levels(window, True)))
+            events.append((middle, levels(window, True, **state)))
         window += 1
     return events
 

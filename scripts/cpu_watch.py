@@ -60,19 +60,27 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="table of CPU seconds by run folder and command")
     parser.add_argument("--period", type=float, default=1.0, help="seconds between samples")
+    parser.add_argument("--attach", type=int, help="watch a running process tree instead of starting one")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
-    if not args.command:
-        parser.error("give the command to run after --")
-    command = args.command[1:] if args.command[0] == "--" else args.command
     top = Path.cwd().resolve()
+    if args.attach:
+        root = args.attach
+        print(f"sampling the processes under {root} every {args.period} s", flush=True)
+        running = lambda: Path(f"/proc/{root}").exists()  # noqa: E731
+    else:
+        if not args.command:
+            parser.error("give the command to run after --")
+        command = args.command[1:] if args.command[0] == "--" else args.command
+        print(f"running {' '.join(command)} and sampling its processes every {args.period} s", flush=True)
+        process = subprocess.Popen(command)
+        root = process.pid
+        running = lambda: process.poll() is None  # noqa: E731
 
-    print(f"running {' '.join(command)} and sampling its processes every {args.period} s", flush=True)
-    process = subprocess.Popen(command)
     seen = {}
-    while process.poll() is None:
-        for pid in children(process.pid):
-            if pid == process.pid:
+    while running():
+        for pid in children(root):
+            if pid == root:
                 continue
             found = sample(pid)
             if found:
@@ -84,14 +92,14 @@ def main():
     for name, folder, seconds in seen.values():
         table[(folder_key(folder, top), name)] += seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    whole = usage.ru_utime + usage.ru_stime
+    whole = usage.ru_utime + usage.ru_stime if not args.attach else sum(table.values())
     lines = [f"# whole command: {whole:.1f} s of CPU, {sum(table.values()):.1f} s of it in sampled processes",
              "folder\tcommand\tcpu_s"]
     for (folder, name), seconds in sorted(table.items(), key=lambda item: -item[1]):
         lines.append(f"{folder}\t{name}\t{seconds:.1f}")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"sampled {sum(table.values()):.0f} s of CPU in {len(seen)} processes, written to {args.out}", flush=True)
-    return process.returncode
+    return 0 if args.attach else process.returncode
 
 
 if __name__ == "__main__":

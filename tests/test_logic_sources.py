@@ -115,3 +115,16 @@ def test_offset_deck_fails_without_the_logic_include(tmp_path, monkeypatch):
                         if self.name == "channel.inc" else open(self).read())
     with pytest.raises(SystemExit):
         channel_deck.offset_deck("short", 60e-6)
+
+
+def test_running_schedule_matches_the_logic_after_the_search(trace):
+    # comp stays low in the trace, so every trial bit is kept and the code ends at 11111
+    events = schedule(WINDOW0, 590e-6, calibrating=False, trim=0b11111, half=0)
+    checked = 0
+    for at, state in events[1:]:
+        probe = at + 2.5e-6
+        if probe < WINDOW0 + 430e-6 or probe > 590e-6:
+            continue
+        assert levels_at(trace, probe) == state, f"at {probe * 1e6:.1f} us"
+        checked += 1
+    assert checked > 20

@@ -6,7 +6,7 @@ module request_trace;
     localparam real HALF_NS = 5000.0;
     localparam real FIRST_RISE_NS = 7000.0;
     localparam real RELEASE_NS = 12000.0;
-    localparam real STOP_NS = 260000.0;
+    localparam real STOP_NS = 600000.0;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
