@@ -49,6 +49,11 @@ vcfrb cfr_b 0 {vdd*(1-cfreset)}
 vgp gp vcmi 0
 vgn gn vcmi 0
 
+* cells that a configuration listing only the OTA leaves to the deck
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/sampler.spice
+.include $ROOT/cells/ota.spice
+
 * OTA, outputs on the probe side
 xota vdd vss sump sumn xp xn vcmo ib trimp trimn cm1 cm1_b cm2 cm2_b ota
 

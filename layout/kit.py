@@ -245,3 +245,132 @@ def stamp_png(path, comment):
     header_end = 8 + 25
     with open(path, "wb") as handle:
         handle.write(data[:header_end] + chunk + data[header_end:])
+
+
+STRAP_GAP = 0.45  # diffusion to gate strap, clear of the other net's end caps
+STRAP = 0.37
+
+
+def finger_row(pen, x0, y0, flavour, w, l, gates, columns, straps=None):
+    """Draws gate fingers on one diffusion, its top edge at y0, hanging downwards.
+
+    gates holds each finger's net, or None for a dummy tied to its outer column;
+    columns holds each contact column's net. The first strap net is strapped
+    above the diffusion with its via on the left, the second below with its via
+    on the right. Returns the points, in the cell, where each column and strap
+    leaves on second metal, as (x, y, net), and the diffusion's right end.
+    """
+    count = len(gates)
+    assert len(columns) == count + 1
+    nets = list(straps or dict.fromkeys(net for net in gates if net))
+    assert 1 <= len(nets) <= 2
+    length = count * l + (count + 1) * SD
+    x_end = x0 + length
+    bottom = y0 - w
+    pen.box("diff", x0, bottom, x_end, y0)
+
+    # implants and wells
+    select = "psdm" if flavour.startswith("pfet") else "nsdm"
+    pen.box(select, x0 - 0.125, bottom - 0.125, x_end + 0.125, y0 + 0.125)
+    if "lvt" in flavour:
+        pen.box("lvtn", x0 - 0.25, bottom - 0.35, x_end + 0.25, y0 + 0.35)
+
+    # gates, their straps and the dummies' ties
+    gate_xs = [x0 + SD + k * (l + SD) for k in range(count)]
+    upper = (y0 + STRAP_GAP, y0 + STRAP_GAP + STRAP)
+    lower = (bottom - STRAP_GAP - STRAP, bottom - STRAP_GAP)
+    drops = []
+    lower_contacts = []
+    rows, low, high = contact_rows(w)
+    metal_rows, metal_low, metal_high = contact_rows(w, pitch=0.38)
+    low, high = min(low, metal_low), max(high, metal_high)
+    for index, net in enumerate(nets):
+        strap_low, strap_high = upper if index == 0 else lower
+        xs = [gx for gx, gate in zip(gate_xs, gates) if gate == net]
+        for gx in xs:
+            if index == 0:
+                pen.box("poly", gx, bottom - 0.2, gx + l, strap_high)
+            else:
+                pen.box("poly", gx, strap_low, gx + l, y0 + 0.2)
+        pen.box("poly", xs[0] - 0.11, strap_low, xs[-1] + l + 0.11, strap_high)
+        contact_y = strap_low + 0.1
+        contact_xs = [gx + l / 2 - 0.085 for gx in xs]
+        for cx in contact_xs:
+            pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+            pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
+        via_x = x0 - 0.8 if index == 0 else x_end + 0.8
+        pen.box("met1", min(via_x - 0.16, contact_xs[0] - 0.06), contact_y - 0.06,
+                max(via_x + 0.16, contact_xs[-1] + 0.23), contact_y + 0.23)
+        via1(pen, via_x, contact_y + 0.085)
+        drops.append((via_x, contact_y + 0.085, net))
+        if index == 1:
+            lower_contacts = contact_xs
+    pen.box("npc", x0, upper[0], x_end, upper[1])
+
+    tie_y = lower[0] + 0.1
+    for index, (gx, net) in enumerate(zip(gate_xs, gates)):
+        if net:
+            continue
+        assert index in (0, count - 1)
+        head = max(l, 0.27)
+        centre = gx + l / 2
+        pen.box("poly", gx, lower[0], gx + l, y0 + 0.2)
+        pen.box("poly", centre - head / 2, lower[0], centre + head / 2, lower[1])
+        pen.box("licon", centre - 0.085, tie_y, centre + 0.085, tie_y + 0.17)
+        outer = x0 + SD / 2 if index == 0 else x_end - SD / 2
+        pen.box("li", min(outer, centre) - 0.085 - (0.08 if outer > centre else 0), tie_y,
+                max(outer, centre) + 0.085 + (0.08 if outer < centre else 0), tie_y + 0.17)
+        pen.box("li", outer - 0.085, tie_y, outer + 0.085, bottom + low)
+        lower_contacts.append(centre)
+    if lower_contacts:
+        pen.box("npc", x0, lower[0], x_end, lower[1])
+
+    # contact columns, each leaving from its top end
+    for column, net in enumerate(columns):
+        cx = x0 + SD / 2 + column * (l + SD)
+        for ry in rows:
+            pen.box("licon", cx - 0.085, bottom + ry, cx + 0.085, bottom + ry + 0.17)
+        for ry in metal_rows:
+            pen.box("mcon", cx - 0.085, bottom + ry, cx + 0.085, bottom + ry + 0.17)
+        li_low = min(bottom + low - 0.08, bottom + high - 0.33)
+        pen.box("li", cx - 0.085, li_low, cx + 0.085, bottom + high + 0.08)
+        pen.box("met1", cx - 0.16, bottom + low - 0.06, cx + 0.16, bottom + high + 0.06)
+        via_y = bottom + high + 0.06 - 0.16
+        via1(pen, cx, via_y)
+        drops.append((cx, via_y, net))
+
+    points = []
+    for x, y, net in drops:
+        point = pen.trans * db.DPoint(x, y)
+        points.append((point.x, point.y, net))
+    return points, x_end
+
+
+def tap_ring(pen, x1, y1, x2, y2, kind):
+    """Draws a tap ring 0.6 um wide inside the box, with first metal round it."""
+    select = "psdm" if kind == "p" else "nsdm"
+    for layer, grow in (("tap", 0.0), (select, 0.125)):
+        pen.box(layer, x1 - grow, y1 - grow, x2 + grow, y1 + 0.6 + grow)
+        pen.box(layer, x1 - grow, y2 - 0.6 - grow, x2 + grow, y2 + grow)
+        pen.box(layer, x1 - grow, y1 - grow, x1 + 0.6 + grow, y2 + grow)
+        pen.box(layer, x2 - 0.6 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    # contacts along each side
+    across = int((x2 - x1 - 1.2) / 0.5)
+    for k in range(across):
+        cx = x1 + 0.6 + (x2 - x1 - 1.2 - 0.5 * (across - 1)) / 2 + 0.5 * k - 0.085
+        for cy in (y1 + 0.215, y2 - 0.385):
+            pen.box("licon", cx, cy, cx + 0.17, cy + 0.17)
+            pen.box("mcon", cx, cy, cx + 0.17, cy + 0.17)
+    up = int((y2 - y1 - 1.2) / 0.5)
+    for k in range(up):
+        cy = y1 + 0.6 + (y2 - y1 - 1.2 - 0.5 * (up - 1)) / 2 + 0.5 * k - 0.085
+        for cx in (x1 + 0.215, x2 - 0.385):
+            pen.box("licon", cx, cy, cx + 0.17, cy + 0.17)
+            pen.box("mcon", cx, cy, cx + 0.17, cy + 0.17)
+    for layer, inset in (("li", 0.135), ("met1", 0.1)):
+        pen.box(layer, x1 + inset, y1 + inset, x2 - inset, y1 + 0.6 - inset)
+        pen.box(layer, x1 + inset, y2 - 0.6 + inset, x2 - inset, y2 - inset)
+        pen.box(layer, x1 + inset, y1 + inset, x1 + 0.6 - inset, y2 - inset)
+        pen.box(layer, x2 - 0.6 + inset, y1 + inset, x2 - inset, y2 - inset)

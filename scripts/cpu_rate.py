@@ -14,8 +14,8 @@ YARDSTICK = "yardstick"
 # The power bench of revision 8093f92 and the yardstick, timed side by side on one machine, give
 # the CPU-minutes per simulated ms of that revision's channel in units of the yardstick's CPU
 # seconds. Whole-channel ms of any machine are counted at that rate (`make cpu-rate` there).
-REFERENCE_RATE = 2.94
-REFERENCE_YARDSTICK_S = 27.5
+REFERENCE_RATE = 5.54
+REFERENCE_YARDSTICK_S = 34.5
 
 
 def simulated_seconds():
