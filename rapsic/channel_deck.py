@@ -103,18 +103,19 @@ def held_mean(channel, starts):
     return sum(picked) / len(picked)
 
 
-# Short offset deck: the logic's requests from sources, from an operating point mid-run
-OFFSET_WINDOW0 = 12e-6
+# Decks with the logic's requests from sources, from an operating point with the reset released
+SOURCED_WINDOW0 = 12e-6
+OFFSET_WINDOW0 = SOURCED_WINDOW0
 # Held samples read for the offset, and the end of the run
 # From an operating point with both CMFB phases high the fifth to seventh held samples agree with
 # the channel deck's waiting samples within about 0.03 mV. The third still carried 0.75 mV of the
 # start's settling on seed 7 at ss_cold.
 OFFSET_SAMPLES = (95e-6, 115e-6, 135e-6)
-OFFSET_STOP = OFFSET_WINDOW0 + 140e-6
-OFFSET_CLOCK_DELAY = 2e-6
+OFFSET_STOP = SOURCED_WINDOW0 + 140e-6
+SOURCED_CLOCK_DELAY = 2e-6
 CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 0}
 
-OFFSET_BODY = """
+SOURCED_BODY = """
 * supply, reference, clock and a released reset
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 1u
@@ -144,8 +145,8 @@ wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 """
 
 
-def offset_deck(title, stop, seed=None, stimulus="0"):
-    """The channel with the logic's waiting state from sources, trim 10000 with the half unit on.
+def sourced_deck(title, stimulus, stop, seed=None, **state):
+    """The channel with the logic's requests from sources; state as for logic_sources.schedule.
 
     Every device line of the channel testbench stays in its order, so a seed draws the same
     mismatch as in channel_deck; only the co-simulated logic and its bridges are replaced.
@@ -162,18 +163,23 @@ def offset_deck(title, stop, seed=None, stimulus="0"):
         raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel.inc, found {dropped}")
 
     # the requests that the logic would issue, clock edges before window 0 included
-    edges = [(OFFSET_CLOCK_DELAY + 1e-9, True), (OFFSET_CLOCK_DELAY + 5e-6 + 1e-9, False)]
-    events = schedule(OFFSET_WINDOW0 + 1e-9, stop, edges)
+    edges = [(SOURCED_CLOCK_DELAY + 1e-9, True), (SOURCED_CLOCK_DELAY + 5e-6 + 1e-9, False)]
+    events = schedule(SOURCED_WINDOW0 + 1e-9, stop, edges, **state)
     logic = "* logic requests from sources\n" + sources(events)
     channel, replaced = re.subn(r"(?m)^\.include \S+/benches/common/logic\.inc\s*$", lambda _: logic, channel)
     if replaced != 1:
         raise SystemExit("channel.inc has no single include of the logic")
 
-    body = OFFSET_BODY.format(
-        clock_delay=f"{OFFSET_CLOCK_DELAY * 1e6:.0f}u", window0=f"{OFFSET_WINDOW0 * 1e6:.0f}u",
+    body = SOURCED_BODY.format(
+        clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",
         stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u",
         initial=" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()),
     )
     if seed is not None:
         header = mismatch_header(header, seed)
     return title + "\n" + header + netlist + body
+
+
+def offset_deck(title, stop, seed=None, stimulus="0"):
+    """The channel waiting to calibrate: trim 10000 with the half unit on, input shorted."""
+    return sourced_deck(title, stimulus, stop, seed)
