@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rapsic.mismatch import comparator_offset, dac_figures, held_by_code, strobe_decisions, sweep
+from rapsic.mismatch import bit_weights, comparator_offset, held_by_code, strobe_decisions
 from rapsic.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -503,26 +503,24 @@ def comparator_threshold(header, netlist, folder):
 
 
 def trim_dac(header, netlist, folder):
-    """Trim bit weights, the half-LSB unit and the offset at code 16, from the dac_step bench."""
+    """Trim bit weights, the half-LSB unit and the offset at code 16, from the dac_bits deck."""
     folder = Path(folder)
-    title, body = bench_deck("dac_step")
-    run_ngspice(assemble(title, header, netlist, body), folder, "dac_step")
+    title, body = bench_deck("dac_bits")
+    run_ngspice(assemble(title, header, netlist, body), folder, "dac_bits")
     vdd = supply(header)
     bits = [f"t{k}" for k in range(5)]
-    instants, waves = read_wrdata(folder / "dac_step.txt", ["vout", "cfr", *bits, "half"])
+    instants, waves = read_wrdata(folder / "dac_bits.txt", ["vout", "cfr", *bits, "half"])
     held = held_by_code(instants, waves["vout"], waves["cfr"], [waves[bit] for bit in bits], waves["half"], vdd)
-    for state in ((0, True), (16, True)):
-        if state not in held:
-            raise ValueError(f"no held output at code {state[0]} with the half-LSB unit on")
-    outputs = sweep(held)
-    figures = dac_figures(outputs)
+    if (16, True) not in held:
+        raise ValueError("no held output at code 16 with the half-LSB unit on")
+    figures = bit_weights(held)
 
     # cal_sar clears the trial bit on a high comparator, so each bit must raise the output
     weights = figures["bits"]
     if min(weights) <= 0:
         raise ValueError(f"a trim bit lowers the output ({[f'{w * 1e3:.3f}' for w in weights]} mV)")
     result = {f"dac_bit{k}": weight for k, weight in enumerate(weights)}
-    result["dac_half"] = held[(0, True)] - outputs[0]
+    result["dac_half"] = figures["half"]
     result["offset"] = held[(16, True)]
     result["dac_step"] = figures["step"]
     return result

@@ -125,6 +125,31 @@ def sweep(held, bits=5):
     return np.array([held[(code, False)] for code in range(2**bits)])
 
 
+def bit_weights(held, bits=5):
+    """Bit weights, half-unit weight and end-point step from the binary codes alone.
+
+    held needs codes 0 and 2**bits - 1 and each power of two with the half unit off, and code 0
+    with it on. Bit k's weight is the output at code 2**k less that at code 0, as in dac_figures.
+    """
+    top = 2**bits - 1
+    needed = [(0, False), (top, False), (0, True)] + [(1 << k, False) for k in range(bits)]
+    missing = [state for state in needed if state not in held]
+    if missing:
+        raise ValueError(f"no held output for {missing}")
+    values = [held[state] for state in needed]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a held output is not a finite number")
+    zero = held[(0, False)]
+    step = (held[(top, False)] - zero) / top
+    if step == 0:
+        raise ValueError("the output does not move with the code")
+    return {
+        "bits": [held[(1 << k, False)] - zero for k in range(bits)],
+        "half": held[(0, True)] - zero,
+        "step": step,
+    }
+
+
 def dac_figures(outputs, bits=5):
     """Step, DNL, span and bit weights of a binary DAC from its output at every code.
 

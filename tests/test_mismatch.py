@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rapsic.mismatch import (
+    bit_weights,
     bit_spread,
     comparator_offset,
     dac_figures,
@@ -249,3 +250,39 @@ def test_bit_spread_refuses_too_few_or_broken_weights():
     weights[3, 2] = np.nan
     with pytest.raises(ValueError):
         bit_spread(weights)
+
+
+def binary_held(weights, half, offset=0.5e-3):
+    """Held outputs of a DAC whose codes add their bit weights, at the codes bit_weights needs."""
+    held = {(0, False): offset, (0, True): offset + half}
+    for code in [1, 2, 4, 8, 16, 31]:
+        held[(code, False)] = offset + sum(w for k, w in enumerate(weights) if code >> k & 1)
+    return held
+
+
+def test_bit_weights_of_a_known_dac():
+    weights = [3.1e-3, 6.3e-3, 12.2e-3, 25.0e-3, 51.0e-3]
+    figures = bit_weights(binary_held(weights, -1.55e-3))
+    assert figures["bits"] == pytest.approx(weights)
+    assert figures["half"] == pytest.approx(-1.55e-3)
+    assert figures["step"] == pytest.approx(sum(weights) / 31)
+
+
+def test_bit_weights_keep_each_bit_in_its_place():
+    # a heavy bit 0 and a light bit 4, in both orders
+    for weights in ([9e-3, 6e-3, 12e-3, 24e-3, 30e-3], [3e-3, 6e-3, 12e-3, 24e-3, 90e-3]):
+        assert bit_weights(binary_held(weights, -1e-3))["bits"] == pytest.approx(weights)
+
+
+def test_bit_weights_refuse_a_missing_code_or_a_flat_output():
+    held = binary_held([3e-3, 6e-3, 12e-3, 24e-3, 48e-3], -1e-3)
+    del held[(4, False)]
+    with pytest.raises(ValueError):
+        bit_weights(held)
+    flat = {state: 1e-3 for state in binary_held([0, 0, 0, 0, 0], 0)}
+    with pytest.raises(ValueError):
+        bit_weights(flat)
+    broken = binary_held([3e-3, 6e-3, 12e-3, 24e-3, 48e-3], -1e-3)
+    broken[(8, False)] = float("nan")
+    with pytest.raises(ValueError):
+        bit_weights(broken)
