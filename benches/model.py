@@ -1,4 +1,4 @@
-"""Model against transistors: 40 kHz against 1 kHz after calibration"""
+"""Model against transistors: 40 kHz against 1 kHz"""
 
 import json
 import os
@@ -12,23 +12,28 @@ sys.path.insert(0, str(ROOT))
 
 from rapsic.blocks import model_parameters  # noqa: E402
 from rapsic.channel import Channel  # noqa: E402
-from rapsic.channel_deck import WINDOW0, channel_deck, run_deck  # noqa: E402
+from rapsic.channel_deck import SOURCED_WINDOW0, WINDOW0, run_deck, sourced_deck  # noqa: E402
 from rapsic.model import compile_model, run_model  # noqa: E402
 from rapsic.spectrum import ideal_rejection_db, tone_amplitudes  # noqa: E402
 
-# both tones from one sample after cal_done, for half a period of 1 kHz past a guard of three samples
-# 40 kHz folds to 10 kHz at 50 kS/s, clear of the 1 kHz tone's low harmonics.
+# both tones for half a period of 1 kHz past a guard of three samples
+# 40 kHz folds to 10 kHz at 50 kS/s, clear of the 1 kHz tone's low harmonics. The model calibrates
+# first and takes the tones one sample after cal_done. The transistors skip the search: the logic's
+# requests come from sources with the search ended at mid-code, and the tones start five samples
+# after window 0, once the start from the operating point has settled.
 AMPLITUDE = 0.05
 FREQUENCIES = (1e3, 40e3)
-TONE_START = WINDOW0 + 440e-6
+MODEL_TONE_START = WINDOW0 + 440e-6
+TONE_START = SOURCED_WINDOW0 + 100e-6
 GUARD = 60e-6
 INTERVAL = 500e-6
+MODEL_STOP = MODEL_TONE_START + GUARD + INTERVAL + 7e-6
 STOP = TONE_START + GUARD + INTERVAL + 7e-6
 
 
-def attenuation_db(times, values):
+def attenuation_db(times, values, start):
     """Attenuation of 40 kHz against 1 kHz in dB, from the held samples of the tone interval."""
-    chosen = (times >= TONE_START + GUARD) & (times < TONE_START + GUARD + INTERVAL)
+    chosen = (times >= start + GUARD) & (times < start + GUARD + INTERVAL)
     if chosen.sum() < 20:
         raise SystemExit(f"only {chosen.sum()} held samples in the tone interval")
     low, high = tone_amplitudes(times[chosen], values[chosen], FREQUENCIES, even_odd=True)
@@ -49,24 +54,26 @@ def main():
     parameters = model_parameters(header, netlist, blocks)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    # run the transistors with both tones after calibration
+    # run the transistors with both tones, the trim at mid-code
     start = f"{TONE_START * 1e6:.0f}u"
     tones = " + ".join(f"{AMPLITUDE}*sin(2*pi*{freq:.0f}*(time-{start}))" for freq in FREQUENCIES)
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    run_deck(channel_deck("Channel with 1 and 40 kHz after calibration", f"(time >= {start}) ? ({tones}) : 0", STOP), transistors)
+    deck = sourced_deck("Channel with 1 and 40 kHz", f"(time >= {start}) ? ({tones}) : 0", STOP,
+                        calibrating=False, trim=0b10000, half=0)
+    run_deck(deck, transistors, logic=False)
     channel = Channel(transistors / "channel.txt", vdd)
     times, values = channel.held()
-    transistor_db, transistor_gain = attenuation_db(channel.sample_times[: times.size], values)
+    transistor_db, transistor_gain = attenuation_db(channel.sample_times[: times.size], values, TONE_START)
 
     # run the model with the same tones
     print("running the model", flush=True)
     runs = folder / "model"
     vvp = compile_model(runs)
     stimulus = {"amp1": AMPLITUDE, "freq1": FREQUENCIES[0], "amp2": AMPLITUDE, "freq2": FREQUENCIES[1],
-                "tone_start": TONE_START, "stop": STOP}
+                "tone_start": MODEL_TONE_START, "stop": MODEL_STOP}
     samples, summary = run_model(vvp, runs, parameters, stimulus)
-    model_db, model_gain = attenuation_db(samples["time"], samples["vout"])
+    model_db, model_gain = attenuation_db(samples["time"], samples["vout"], MODEL_TONE_START)
 
     # print the figures
     print(f"ideal_atten40_db = {ideal_rejection_db(40e3):.3f}")
