@@ -78,6 +78,26 @@ layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30
 
 The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OBB n) and 0.41% between the p and n sides (OBB p/OBB n). The samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF), so even and odd samples differ in gain by about 0.1% (the residual of the 1 kHz fit in the alias run at tt), which puts an image of an in-band tone near 25 kHz minus its frequency about 60 dB down. The alias bench's tone fit carries that even and odd term.
 
+### Drawn OTA
+
+layout/ota.py draws the OTA with klayout.db from the primitives in layout/kit.py, which the sampler's script shares. The input pair is two rows of eight 6.25/0.5 um fingers a side in the patterns ABBAABBA and BAABBAAB, with dummies at the row ends, in its own n-well ringed by a tap on the tail. The PMOS loads share one row (PPNNNNPP with dummies), the tail units another, the folding sinks are two crossed rows of 3.75/12 um fingers with dummies, and each cascode is two 4 um fingers. The CMFB switches and capacitors are mirrored about the vertical axis, and the two 2 pF loads sit at the top on a shared vss plate. Every port is labelled on metal in the top cell, and so are the internal nets that the benches probe (tail, ctrl, vbn). The cell is 111.7 by 150.4 um (16,805 um²). `make layout` writes build/layout/ota.gds, and `make layout-image` redraws doc/ota_layout.png.
+
+![OTA layout](doc/ota_layout.png)
+
+signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias and the sampler's schematic around it in the ota_loop deck. The extraction against the schematic in that deck (`signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ota_loop --schematic`, before the VCMI change):
+
+| Corner | Readout margin | Hold margin | Readout crossing | DC gain |
+|---|---|---|---|---|
+| tt | 89.85 (89.94) deg | 87.90 (88.45) deg | 388.1 (391.3) kHz | 65.95 (65.64) dB |
+| ss_cold | 89.91 (89.99) deg | 88.46 (88.95) deg | 368.2 (371.5) kHz | 66.32 (66.08) dB |
+| ff_hot | 89.81 (89.91) deg | 87.65 (88.21) deg | 395.0 (398.4) kHz | 63.29 (62.97) dB |
+
+The schematic's figures are in parentheses. The drawing costs about 1% of readout crossing, 2.5% of hold crossing and half a degree of margin, and adds 0.3 dB of gain.
+
+The channel's benches simulate the same extraction with its parallel fingers merged into multiplied devices (scripts/merge_fingers.py, run by `make layout`'s OTA netlist rule), as LVS merges them. Every wiring capacitance stays, and the power bench reads the same current with either netlist at tt. Magic's netlist holds 100 fingers, which cost 20% of CPU time in the power bench against 5% for the merged 37 devices (`signoff sim` of the power bench at tt with each, side by side). Each merged device draws its mismatch once with mult equal to its finger count, so its spread is that of the fingers together.
+
+What the extraction leaves out: well proximity and diffusion length (the pair's fingers sit 2.4 to 4 um from their well edge, and every matched row ends in dummies with equal A and B positions, so both effects are common to the two sides to first order), resistance (capacitance only), substrate coupling (vss is one node), and coupling to neighbouring blocks. Magic gives each shared diffusion's whole area to one device, which is harmless for the dummies at zero bias where it shows. The outputs load vss unequally (29.3 and 21.9 fF) with equal totals (54.7 and 54.3 fF).
+
 ### Range crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row, from a run on revision 3113f98 (its three last crossings ran side by side, each with the target's own command). Every row that those benches judge is met at every crossing: THD is -61.5 and -61.4 dBc at the two fast crossings and -63.5 dBc at slow devices with low passives, the phase margins are 88.5 deg or more, start-up takes 95 to 115 us, and the non-overlap gaps are 21 to 38 ns with edges of 3.1 ns at most. The gain, which the alias bench measures, ran 3.04 at fast devices with high passives and 5.39 at slow devices with low ones in scratch runs of the alias bench on the previous revision, which are not part of `make crossings`.
