@@ -14,6 +14,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/array.mk
 
 # main job: the whole IP at tt with a 1 kHz and a 48 kHz tone
 main: setup rtl layout

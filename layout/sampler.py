@@ -15,17 +15,26 @@ PITCH = 35.0
 INSET = (PITCH - UNIT) / 2
 COLUMNS = ["cf", "ca", "cb", "oa", "ob"]
 STRIP = 1.9
-STRIP_VIAS = (0.8, 1.4, 5.0, 5.6, 9.6, 10.2, 14.2, 14.8, 18.8, 19.4, 23.4, 24.0, 28.4, 29.0, 29.6)
-TRACKS = {"cf": 3.0, "cfo": 7.6, "ca": 12.2, "cb": 16.8, "oa": 21.4, "ob": 26.0}
+# Stub tracks in each row, bottom up, with a grounded track between any two capacitors' stubs:
+# side by side over up to 200 um, stubs coupled each capacitor's node into its neighbour's by
+# about 20 fF, which carried charge from window to window and moved 48 and 52 kHz by up to 3 dB.
+STUB = 1.6  # met5's minimum width, so that a grounded track fits between two stubs in a row
+TRACKS = {"cf": 0.8, "cfo": 4.0, "ca": 10.4, "cb": 16.8, "oa": 23.2, "ob": 29.6}
+SHIELD_TRACKS = {7.2: ("cf", "ca"), 13.6: ("ca", "cb"), 20.0: ("cb", "oa"), 26.4: ("oa", "ob")}
+# Top plate contacts in pairs between the tracks, clear of every stub's and shield's via4: Magic
+# reads a via4 on a capacitor contact as a contact under its minimum width.
+STRIP_VIAS = tuple(round(track + offset, 3) for track in sorted([*TRACKS.values(), *SHIELD_TRACKS])[:-1] for offset in (1.3, 1.9))
 SPINES = ["sump", "sumn", "cfo_p", "cfo_n", "ca_p", "ca_n", "cb_p", "cb_n",
           "oaa_p", "oaa_n", "oab_p", "oab_n", "oba_p", "oba_n", "obb_p", "obb_n"]
+SWAPPED = {"ca": "cb", "cb": "ca", "oaa": "oab", "oab": "oaa", "oba": "obb", "obb": "oba"}
 SPINE_X0 = 213.0
 SPINE_PITCH = 4.0
 BUS_Y0 = -113.0
 BUS_PITCH = 6.8
 
-# switch rails, bottom up
-RAILS = ["vss", "vdd", "vcmi", "vcmo", "g", "sum", "outp", "outn", "cfr", "cfr_b",
+# Switch rails, bottom up, with the transconductor's outputs between the supplies, away from the
+# summing nodes and VCMO that they coupled into by 10 fF each.
+RAILS = ["vss", "g", "vdd", "vcmi", "vcmo", "sum", "outp", "outn", "cfr", "cfr_b",
          "int_oa", "int_ca", "int_ob", "int_cb", "rd_a", "rd_b", "rs_a", "rs_b"]
 RAIL_PITCH = 1.6
 UNUSED_PORTS = ["int_oa_b", "int_ca_b", "int_ob_b", "int_cb_b",
@@ -47,7 +56,15 @@ def unit_net(column, row):
     return f"{column}{first}_{side}"
 
 
-def spine_x(net):
+def spine_x(net, right=False):
+    """Spine of a net; the right side swaps CA with CB and the halves of each overlap pair.
+
+    Each capacitor then has one short and one long stub and bus end, so the halves of a pair
+    carry equal wiring.
+    """
+    stem, _, side = net.partition("_")
+    if right and stem in SWAPPED:
+        net = f"{SWAPPED[stem]}_{side}"
     return SPINE_X0 + SPINE_PITCH * SPINES.index(net)
 
 
@@ -65,7 +82,8 @@ def draw_array(layout, cell):
     top = Pen(layout, cell)
     stubs = {net: [] for net in SPINES}
     islands = db.Region()
-    for half in (db.DTrans(), db.DTrans(db.DTrans.R180)):
+    outer = spine_x(SPINES[-1]) + SPINE_PITCH * 0.75
+    for right, half in ((False, db.DTrans()), (True, db.DTrans(db.DTrans.R180))):
         pen = top.moved(half)
         for column_index in range(-6, 0):
             for row in range(-3, 3):
@@ -75,6 +93,15 @@ def draw_array(layout, cell):
                 if dummy:
                     tie = "left" if column_index == -6 else ("top" if row == 2 else "bottom")
                     mim_unit(pen, x, y, tie)
+                    if row == 2 and column_index == -5:
+                        # Lay a summing-node stub of the other side above the top row too: each
+                        # other row's overlap stub lies beside the next row's, which raises that
+                        # half's read charge.
+                        track = y + TRACKS["cf"]
+                        spine = -spine_x("sumn", right)
+                        pen.box("met5", spine - 0.75, track - STUB / 2, x + 1.8, track + STUB / 2)
+                        pen.square("via4", spine, track, 0.8)
+                        stubs["sumn"].append((half * db.DPoint(spine, track)).y)
                     continue
                 column = COLUMNS[column_index + 5]
                 net = unit_net(column, row)
@@ -82,9 +109,9 @@ def draw_array(layout, cell):
 
                 # top plate stub to its spine
                 track = y + TRACKS[column]
-                spine = -spine_x(net)
+                spine = -spine_x(net, right)
                 pen.square("via4", x + 1.05, track, 0.8)
-                pen.box("met5", spine - 0.75, track - 1.0, x + 1.8, track + 1.0)
+                pen.box("met5", spine - 0.75, track - STUB / 2, x + 1.8, track + STUB / 2)
                 pen.square("via4", spine, track, 0.8)
                 stubs[net].append((half * db.DPoint(spine, track)).y)
 
@@ -101,31 +128,42 @@ def draw_array(layout, cell):
                             pen.square("via3", tab + dx, track + dy, 0.2)
                     pen.square("met4", tab, track, 1.4)
                     pen.square("via4", tab, track, 0.8)
-                    spine = -spine_x(output)
-                    pen.box("met5", spine - 0.75, track - 1.0, tab + 0.75, track + 1.0)
+                    spine = -spine_x(output, right)
+                    pen.box("met5", spine - 0.75, track - STUB / 2, tab + 0.75, track + STUB / 2)
                     pen.square("via4", spine, track, 0.8)
                     stubs[output].append((half * db.DPoint(spine, track)).y)
+
+                    # Ground the tracks between stubs over their common run, tied to the dummy
+                    # beside and to the outer spine shield.
+                    for offset, neighbours in SHIELD_TRACKS.items():
+                        track = y + offset
+                        start = max(COLUMNS.index(name) for name in neighbours) - 5
+                        pen.box("met5", -outer - 0.75, track - STUB / 2, start * PITCH + INSET + 2.0, track + STUB / 2)
+                        pen.square("via4", x - PITCH + 1.05, track, 0.8)
+                        pen.square("via4", -outer, track, 0.8)
 
     # bottom plates on vss, with the output plates cut out
     plane = db.Region(db.DBox(-6 * PITCH, -3 * PITCH, 6 * PITCH, 3 * PITCH).to_itype(layout.dbu))
     plane -= islands.sized(int(round(1.0 / layout.dbu)))
     cell.shapes(top.layer("met3")).insert(plane)
 
+    # Run every spine equally high: the grounded tracks cross every spine, so a longer spine
+    # would carry more wiring.
+    highest = max(max(ys) for ys in stubs.values())
+
     # spines down to their buses, both sides
     for net in SPINES:
-        x = spine_x(net)
         y = bus_y(net)
-        highest = max(stubs[net])
         for side in (-1, 1):
-            top.box("met4", side * x - 0.7, y - 0.7, side * x + 0.7, highest + 0.7)
-            top.square("via4", side * x, y, 0.8)
-        top.box("met5", -x - 0.75, y - 1.0, x + 0.75, y + 1.0)
+            x = side * spine_x(net, side > 0)
+            top.box("met4", x - 0.7, y - 0.7, x + 0.7, highest + 0.7)
+            top.square("via4", x, y, 0.8)
+        top.box("met5", -spine_x(net) - 0.75, y - 1.0, spine_x(net, True) + 0.75, y + 1.0)
 
     # Shield the spines and buses on vss: side by side over hundreds of
     # microns they would couple one capacitor's node into another's.
-    shield_top = max(max(ys) for ys in stubs.values()) + 4.0
-    shield_bottom = bus_y(SPINES[-1]) - 1.0
-    outer = spine_x(SPINES[-1]) + SPINE_PITCH * 0.75
+    shield_top = highest + 4.0
+    shield_bottom = bus_y(SPINES[-1]) - BUS_PITCH / 2 - 1.0
     for side in (-1, 1):
         for k in range(len(SPINES) - 1):
             x = side * (SPINE_X0 + SPINE_PITCH * (k + 0.5))
@@ -133,7 +171,9 @@ def draw_array(layout, cell):
         top.box("met4", side * outer - 0.7, shield_bottom, side * outer + 0.7, shield_top + 0.5)
         top.box("met4", side * (6 * PITCH - 1.3), shield_top - 0.5, side * outer, shield_top + 0.5)
         via3(top, side * (6 * PITCH - 1.0), shield_top)
-    for k in range(len(SPINES) - 1):
+    # Put a shield on both sides of every bus: the lowest bus, with one, carried 19 fF less
+    # wiring than its pair's other half.
+    for k in range(-1, len(SPINES)):
         y = BUS_Y0 - BUS_PITCH * (k + 0.5)
         top.box("met5", -outer - 1.0, y - 0.8, outer + 1.0, y + 0.8)
         for x in (-outer, 0.0, outer):

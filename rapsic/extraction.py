@@ -104,3 +104,23 @@ def worst_ratios(totals):
     halves = max((ratio_error(totals[f"{a}_{side}"]["total"], totals[f"{b}_{side}"]["total"]), f"{a}_{side}/{b}_{side}") for a, b in HALF_PAIRS for side in "pn")
     sides = max((ratio_error(totals[f"{name}_p"]["total"], totals[f"{name}_n"]["total"]), f"{name}_p/{name}_n") for name in CAPACITORS)
     return halves, sides
+
+
+def coupling(wiring, first, second):
+    """Total wiring capacitance between two nodes, in farads."""
+    if first == second:
+        raise ValueError("a coupling needs two different nodes")
+    return sum(value for a, b, value in wiring if {a, b} == {first, second})
+
+
+def output_plate_couplings(wiring):
+    """Coupling of CA's and CB's top plates to Cf's output plate on the same side, per side."""
+    return {f"{name}_{side}": coupling(wiring, f"{name.lower()}_{side}", f"cfo_{side}") for side in "pn" for name in ("CA", "CB")}
+
+
+def worst_differences(totals, wiring):
+    """Largest CA to CB difference of output-plate coupling and largest wiring difference of overlap halves, in farads, with the pair named."""
+    plates = output_plate_couplings(wiring)
+    centre = max((abs(plates[f"CA_{side}"] - plates[f"CB_{side}"]), f"CA_{side}/CB_{side}") for side in "pn")
+    halves = max((abs(totals[f"{a}_{side}"]["wiring"] - totals[f"{b}_{side}"]["wiring"]), f"{a}_{side}/{b}_{side}") for a, b in HALF_PAIRS for side in "pn")
+    return centre, halves

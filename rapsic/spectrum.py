@@ -25,15 +25,8 @@ def _alternating(times):
     return (-1.0) ** np.round((times - times[0]) / steps.mean())
 
 
-def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
-    """Peak amplitude of a tone of known frequency, by least squares.
-
-    The fit holds a constant, the tone and any listed harmonic orders, so
-    an offset or a harmonic does not bias the tone even over a part of
-    its period. With even_odd, it also holds an offset and a gain that
-    alternate from sample to sample, as two capacitor sets read in turn
-    give; the samples must then be equally spaced.
-    """
+def _tone_coefficients(times, values, freq, harmonics=(), even_odd=False):
+    """Least-squares coefficients of the tone fit, in the order of its basis."""
     times, values = _check_series(times, values)
     orders = [1, *harmonics]
     needed = 2 * len(orders) + 1 + (3 if even_odd else 0)
@@ -51,7 +44,34 @@ def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise ValueError("the samples cannot separate the tone from the offset")
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients
+
+
+def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
+    """Peak amplitude of a tone of known frequency, by least squares.
+
+    The fit holds a constant, the tone and any listed harmonic orders, so
+    an offset or a harmonic does not bias the tone even over a part of
+    its period. With even_odd, it also holds an offset and a gain that
+    alternate from sample to sample, as two capacitor sets read in turn
+    give; the samples must then be equally spaced.
+    """
+    coefficients = _tone_coefficients(times, values, freq, harmonics, even_odd)
     return float(np.hypot(coefficients[1], coefficients[2]))
+
+
+def even_odd_gain(times, values, freq):
+    """Difference between the gains of even and odd samples, relative to their mean.
+
+    Even samples carry (1 + g) times the tone and odd ones (1 - g), so the
+    fit's alternating tone term over its tone term is g, and the figure is 2g,
+    as a magnitude. A skew of phase between the two counts in it as well.
+    """
+    coefficients = _tone_coefficients(times, values, freq, even_odd=True)
+    tone = np.hypot(coefficients[1], coefficients[2])
+    if tone == 0:
+        raise ValueError("no tone to hold the even and odd gains against")
+    return float(2 * np.hypot(coefficients[4], coefficients[5]) / tone)
 
 
 def tone_amplitudes(times, values, freqs, even_odd=False):

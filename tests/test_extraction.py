@@ -2,7 +2,8 @@
 
 import pytest
 
-from rapsic.extraction import capacitor_totals, mim_capacitance, parse_extracted, ratio_error, spice_number, worst_ratios
+from rapsic.extraction import (capacitor_totals, coupling, mim_capacitance, output_plate_couplings, parse_extracted, ratio_error,
+                               spice_number, worst_differences, worst_ratios)
 
 UNIT = mim_capacitance(30.47, 30.47)
 
@@ -70,3 +71,26 @@ def test_missing_and_garbled_input_fail():
         spice_number("x1p")
     assert spice_number("2.5p") == pytest.approx(2.5e-12)
     assert spice_number("1meg") == pytest.approx(1e6)
+
+
+def test_output_plate_and_half_wiring_differences():
+    extra = [("ca_p", "cfo_p", "26f"), ("cb_p", "cfo_p", "14f"), ("cfo_p", "ca_p", "1f"), ("ca_n", "cfo_n", "20f"), ("cb_n", "cfo_n", "18f"),
+             ("oba_n", "vss", "321.6f"), ("obb_n", "vss", "300.9f"), ("oaa_p", "vss", "5f")]
+    units, wiring = parse_extracted(netlist(extra=extra))
+    plates = output_plate_couplings(wiring)
+    assert plates["CA_p"] == pytest.approx(27e-15)
+    assert plates["CB_n"] == pytest.approx(18e-15)
+    (centre, centre_pair), (halves, half_pair) = worst_differences(capacitor_totals(units, wiring), wiring)
+    assert centre == pytest.approx(13e-15) and centre_pair == "CA_p/CB_p"
+    assert halves == pytest.approx(20.7e-15) and half_pair == "OBA_n/OBB_n"
+
+
+def test_larger_difference_wins_in_either_order():
+    small = [("cb_p", "cfo_p", "3f")]
+    large = [("ca_n", "cfo_n", "8f")]
+    for extra in (small + large, large + small):
+        units, wiring = parse_extracted(netlist(extra=extra))
+        (centre, pair), _ = worst_differences(capacitor_totals(units, wiring), wiring)
+        assert centre == pytest.approx(8e-15) and pair == "CA_n/CB_n"
+    with pytest.raises(ValueError):
+        coupling(wiring, "ca_p", "ca_p")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rapsic.noise import window_weight
-from rapsic.spectrum import ideal_rejection_db, rejection_db, thd_db, tone_amplitude, tone_amplitudes
+from rapsic.spectrum import even_odd_gain, ideal_rejection_db, rejection_db, thd_db, tone_amplitude, tone_amplitudes
 
 RATE = 50e3
 
@@ -149,3 +149,34 @@ def test_two_tones_refuse_bad_input():
     # 40 kHz and 10 kHz give the same samples at 50 kS/s, so they cannot be told apart
     with pytest.raises(ValueError):
         tone_amplitudes(times, values, [10e3, 40e3])
+
+
+def test_even_odd_gain_of_a_known_split():
+    times = sample_times(1e-3, 22)
+    sign = (-1.0) ** np.arange(22)
+    tone = 0.4 * np.sin(2 * np.pi * 1e3 * times + 0.4)
+    # even samples 0.1% high and odd ones 0.1% low differ by 0.2%
+    values = tone * (1 + 0.001 * sign) + 0.003 + 0.0003 * sign
+    assert even_odd_gain(times, values, 1e3) == pytest.approx(0.002, rel=1e-6)
+    assert even_odd_gain(times, 5 * values, 1e3) == pytest.approx(0.002, rel=1e-6)
+    doubled = tone * (1 + 0.002 * sign) + 0.003
+    assert even_odd_gain(times, doubled, 1e3) == pytest.approx(0.004, rel=1e-6)
+    # odd samples high: the same magnitude
+    swapped = tone * (1 - 0.001 * sign) + 0.003
+    assert even_odd_gain(times, swapped, 1e3) == pytest.approx(0.002, rel=1e-6)
+    assert even_odd_gain(times, tone + 0.0003 * sign, 1e3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_even_odd_gain_refuses_bad_input():
+    times = sample_times(1e-3, 22)
+    values = 0.4 * np.sin(2 * np.pi * 1e3 * times)
+    with pytest.raises(ValueError):
+        even_odd_gain(times, np.zeros(22), 1e3)
+    with pytest.raises(ValueError):
+        even_odd_gain(times[:5], values[:5], 1e3)
+    uneven = times.copy()
+    uneven[4] += 5e-6
+    with pytest.raises(ValueError):
+        even_odd_gain(uneven, values, 1e3)
+    with pytest.raises(ValueError):
+        even_odd_gain(times, np.where(times > 1.2e-3, np.nan, values), 1e3)
