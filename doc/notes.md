@@ -23,6 +23,12 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Output noise of 62 uV.** Sink flicker dominated. The sinks went to L = 12 um and the cascodes to 8/2 um, which gives 39 uV.
 - **Slow common-mode correction.** 100 fF switched capacitors corrected too little each cycle. They are 200 fF.
 
+## OTA layout
+
+- **Sink dummies floating.** The first extraction failed LVS with 11 nfet_01v8 against 7 and four unconnected gates. The dummy gate's tie stopped 0.08 um short of the contact column on the 3.75 um fingers, whose contacts start higher than on the 2 um ones. The tie now runs to the column's first contact.
+- **vdd shorted to ib.** The same fix reused the names of the contact-row bounds in the gate-strap loop, so the dummy ties ran about 78 um up the cell. The variables were renamed.
+- **Drain coupling to tail unbalanced.** The first clean extraction coupled trimp 26.3 fF and trimn 17.3 fF to tail, because the tail rail sat beside trimp's in both pair rows and tail's only trunk was on the p side. The second pair row now stacks the drain rails the other way round and tail has a trunk in each channel: 25.8 and 26.2 fF, with inp and inn to tail at 19.0 and 18.6 fF.
+
 ## Bias
 
 - **VCMI at 0.605 V at ff_hot.** A VDD divider put VCMI high exactly where the transconductor's pair has the least VSG, so its drains came within 0.2 V of its sources. VCMI is now 4 uA into a res_high_po string, 0.55 V at tt, 0.57 V at ss_cold and 0.49 V at ff_hot.
@@ -40,6 +46,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Top plate read as a second capacitor.** With the MIM top plate covered in met4, Magic counted met4 over capm as met4-to-met3 coupling, 83 fF per unit in a one-unit probe, which would have added 4.4% to each Cf although capm shields it in silicon. The top plate is now contacted through a 1.7 um met4 strip, and the coupling between sum and cfo fell from 337.6 to 45.6 fF.
 - **Coupling between capacitors.** Parallel spines and buses coupled the nodes of different capacitors by up to 60 fF. Grounded shields and a wider pitch brought every such coupling to 27 fF or less.
 - **Gain read 6% low on the extracted array.** With the drawn sampler the alias bench read a gain of 3.71 at tt against 3.96 on the schematic, and a DC input showed only 0.8% between the two. The held samples alternate by about 0.3 mV, because the samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF). The 400 us reference interval is shorter than a period, so the fit's second and third harmonic terms were ill-conditioned and followed that pattern. The fit now drops the harmonic terms and carries an offset and a gain that alternate between even and odd samples, and reads 3.92 on the extracted array (a bisection on the extracted netlist, runs of the alias deck at tt not kept).
+
+- **Stub couplings bent the response.** On the extraction 48 kHz read 1.53 dB above the formula at tt and 52 kHz 0.10 dB below it, where the schematic read within 0.24 dB. A bisection of the extracted netlist at tt (alias deck, each coupling group moved to ground from both of its nodes) found two terms of opposite sign. The met5 stubs of different capacitors ran side by side at a 4.6 um pitch for up to 200 um, 16 to 24 fF each, and carried charge from the integrating capacitor into held and read ones, which the 1, 2, 1 weighting leaves out (+3.3 and +2.1 dB at 48 and 52 kHz). The g rail lay between the sum and VCMO rails, so the window being integrated went straight into the held sample (-2.3 and -2.4 dB). The stubs are now 1.6 um wide at a 3.2 um pitch with a grounded met5 track between any two capacitors, every bus has a shield on both sides, the g rail sits between vss and vdd, and Cf's plates sit at the bottom of each row. Same-side stub couplings fell from 245 to 70 fF and gp to sump from 10.1 to 1.0 fF, and 48 and 52 kHz read 0.80 and 0.39 dB above the formula. The remainder with every coupling moved to ground, 0.49 and 0.47 dB, is the circuit's own: c_gm, which the model has, and the transconductor's output conductance of 8.8 nS a side acting on the array's wiring, which moves 40 kHz by under 0.02 dB and is left out of the model.
+- **Even and odd samples read different gains.** CA and CB coupled 26 and 14 fF to Cf's output plate and the overlap halves' wiring differed by up to 20.7 fF, which gave 0.096% between even and odd samples at tt. The right side now swaps the spines of CA and CB and of each pair's halves, every spine runs equally high, each grounded track runs to its farther neighbour's unit, and a summing-node stub of the other side sits above the top row, which removed a coupling from the next row's output-plate stub (0.039% without it). CA and CB couple 11.5 and 11.1 fF, the halves differ by 4.3 fF at most, and the alias bench reads 0.026% at tt. At about 0.01% the figure follows the time step: the sampler's configuration with the new VCMI read 0.025% at xtrtol 1 and 0.037% at xtrtol 7. The schematic alone reads 0.020%, in the same sense.
+- **Top-plate contacts under the bus vias.** The first shielded array failed Magic's DRC in 32 places ("MiM cap contact width < 0.32um"), where a via4 landed on the strip's via3. The strip's vias now sit between the tracks.
 
 ## Comparator
 
@@ -70,7 +80,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Testbenches
 
 - **Rejection at 48 kHz read 1.6 dB above the formula.** With a 400 us reference the 1 kHz tone stopped 0.4 of a period in, so the input stepped by 59 mV where the 48 kHz interval began. The held samples then carried a tail of about 1 mV that decayed over some 200 us (0.4% of the 0.26 V output step), and the fit over the 300 us interval read part of it as the 2 kHz alias: 53.23 dB against the formula's 51.66 dB, while 52 kHz stayed within 0.1 dB (alias bench at tt). Ending the reference at a zero crossing did not change it (53.19 dB), so the tail was not the cause. The 300 us alias interval held only 0.6 of a period of the 2 kHz alias, and the fit could not tell the alias from the slow trend of the offset: its amplitude moved by 10% with the terms of the fit. Each alias tone now gets one whole period of its alias (500 us), and the reference half a period ending at a zero crossing.
-  With whole periods the figures stayed (53.19 and 52.25 dB at tt), so the difference is the extracted array's own. A scratch run of the alias bench at tt without the 42 fF that couple the transconductor outputs (gp, gn) to the summing nodes, the Cf output plates and the outputs read 56.64 and 54.85 dB: that coupling adds a term outside the window weighting, which moves 48 and 52 kHz by 3.4 and 2.6 dB in different directions from the rest of the response. Every such figure stays above the 40 dB stretch row. Shielding gp and gn from the OTA side in the layout is the next change to the array.
+  With whole periods the figures stayed (53.19 and 52.25 dB at tt), so the difference is the extracted array's own. A scratch run of the alias bench at tt without the 42 fF that couple the transconductor outputs (gp, gn) to the summing nodes, the Cf output plates and the outputs read 56.64 and 54.85 dB: that coupling adds a term outside the window weighting, which moves 48 and 52 kHz by 3.4 and 2.6 dB in different directions from the rest of the response. Every such figure stays above the 40 dB stretch row. The bisection that followed found the cause in the drawing (see Sampler layout, stub couplings).
 - **THD bench refused its own run at a crossing.** It chose the input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp. After calibration the bench now puts a plus and minus 80 mV probe on the input, reads the held gain from two samples of each sign (which cancels the residual offset), and sets the tone for 0.8 Vpp in the same run (`stop when`, `alter`, `resume`). It reaches 0.798 to 0.801 Vpp at every corner and crossing.
 - **ota_loop voided at some corners.** Its common-mode step transient starts from an operating point in which the CMFB node has no DC path, and a few netlists failed at the first time point ("timestep too small" at trimp). A nodeset on the CMFB node now guides that first point and leaves the solution alone.
 
@@ -82,7 +92,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **DAC-step bench started 0.8 V off in common mode.** The CMFB node floated in the operating point, so the output common mode started at 0.13 V and was still 12 mV low after ten settling cycles. Every phase now starts in reset with both CMFB phases high, and six cycles leave code 0 within 0.002 mV. The bench uses reltol 1e-4, since at the default its held outputs moved by up to 0.01 mV with the time steps.
 - **Transconductor slope taken at 1e-17 V.** The DC sweep lands a hair off zero, and a slope there put gm 0.12% low and vrange at 1.38 V instead of 1.59 V. The slope is extrapolated from the two sweep points nearest zero.
 - **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
-- **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml model` at each corner, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt in the blocks bench: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the differences to 0.35, 0.31 and 0.43 dB (CI run of 3113f98). The rest is not modelled. The 42 fF that couple gp and gn to the OTA side of the array (see the alias bench's entry above) are the likely part of it.
+- **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml model` at each corner, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt in the blocks bench: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the differences to 0.35, 0.31 and 0.43 dB (CI run of 3113f98). Most of the rest was the drawn array's stub couplings, since mended (see Sampler layout), which took the difference at tt to 0.10 dB.
 - **Offset after a clock stop.** In the operation bench at tt the clock was held low for 102 us. After it returned, two samples were wrong by up to 519 mV, and the samples after them sat 1.15 mV below the tone fitted before the stop until the reset pulse 200 us later (`make operation`). Its cause was not run down, and the calibration that the reset pulse starts removes it. The datasheet asks for a reset pulse after a clock interruption.
 
 ## Simulation time
