@@ -11,11 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = "power"
 YARDSTICK = "yardstick"
 
-# The power bench of revision 8093f92 and the yardstick, timed side by side on one machine, give
-# the CPU-minutes per simulated ms of that revision's channel in units of the yardstick's CPU
-# seconds. Whole-channel ms of any machine are counted at that rate (`make cpu-rate` there).
-REFERENCE_RATE = 5.54
-REFERENCE_YARDSTICK_S = 34.5
+# The power bench of revision 8093f92 and the yardstick, timed one after the other on one machine,
+# give the CPU-minutes per simulated ms of that revision's channel in units of the yardstick's CPU
+# seconds: 4.91 and 5.25 against 23.8 and 26.7 s with three to six other runs on the machine.
+# With about twenty the ratio fell by a fifth (doc/notes.md). Whole-channel ms of any machine are
+# counted at that rate (`make cpu-rate` there).
+REFERENCE_RATE = 5.08
+REFERENCE_YARDSTICK_S = 25.25
 
 
 def simulated_seconds():
