@@ -51,24 +51,31 @@ def mismatch_header(text, seed):
     return text
 
 
+def channel_core():
+    """The channel testbench without its logic, the cells left to the sign-off netlist."""
+    channel = (ROOT / "benches/common/channel_core.inc").read_text().replace("$ROOT", str(ROOT))
+
+    # take the cells from the sign-off netlist alone, so an extracted block never meets its schematic
+    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
+    if dropped != CELL_INCLUDES:
+        raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel_core.inc, found {dropped}")
+    if re.search(r"(?m)^\.include", channel):
+        raise SystemExit("channel_core.inc includes more than the cells")
+    return channel
+
+
 def channel_deck(title, stimulus, stop, seed=None):
-    """The channel on its testbench, with every cell from the sign-off netlist.
+    """The channel on its testbench, with every cell from the sign-off netlist and the logic.
 
     With a seed, the kit's mismatch is switched on and drawn from that seed.
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     core = (ROOT / "cells/rapsic_core.spice").read_text()
-    channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
-
-    # take the cells from the sign-off netlist alone, so an extracted block never meets its schematic
-    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
-    if dropped != CELL_INCLUDES:
-        raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel.inc, found {dropped}")
 
     # copy the logic beside the deck, since ngspice lower-cases the deck and its paths
     logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
-    channel = channel.replace(".include " + str(ROOT) + "/benches/common/logic.inc", logic)
+    channel = channel_core() + logic
     body = BODY.format(window0=f"{WINDOW0 * 1e6:.0f}u", stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u")
     if seed is not None:
         header = mismatch_header(header, seed)
@@ -157,18 +164,11 @@ def sourced_deck(title, stimulus, stop, seed=None, **state):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     core = (ROOT / "cells/rapsic_core.spice").read_text()
-    channel = (ROOT / "benches/common/channel.inc").read_text().replace("$ROOT", str(ROOT))
-    channel, dropped = re.subn(r"(?m)^\.include \S+/cells/\S+\.spice\s*$", "", channel)
-    if dropped != CELL_INCLUDES:
-        raise SystemExit(f"expected {CELL_INCLUDES} cell includes in channel.inc, found {dropped}")
 
     # the requests that the logic would issue, clock edges before window 0 included
     edges = [(SOURCED_CLOCK_DELAY + 1e-9, True), (SOURCED_CLOCK_DELAY + 5e-6 + 1e-9, False)]
     events = schedule(SOURCED_WINDOW0 + 1e-9, stop, edges, **state)
-    logic = "* logic requests from sources\n" + sources(events)
-    channel, replaced = re.subn(r"(?m)^\.include \S+/benches/common/logic\.inc\s*$", lambda _: logic, channel)
-    if replaced != 1:
-        raise SystemExit("channel.inc has no single include of the logic")
+    channel = channel_core() + "\n* logic requests from sources\n" + sources(events)
 
     body = SOURCED_BODY.format(
         clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",

@@ -102,19 +102,15 @@ def test_offset_deck_keeps_every_device_line_in_order(tmp_path, monkeypatch):
     assert ".ic v(xcore.cm1)=1.8000 v(xcore.cm1_b)=0.0000 v(xcore.cm2)=1.8000 v(xcore.cm2_b)=0.0000" in short
 
 
-def test_offset_deck_fails_without_the_logic_include(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    channel = (ROOT / "benches/common/channel.inc").read_text()
-    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: channel.replace(".include $ROOT/benches/common/logic.inc", "")
-                        if self.name == "channel.inc" else open(self).read())
-    with pytest.raises(SystemExit):
-        channel_deck.offset_deck("short", 60e-6)
+def test_channel_core_fails_on_a_missing_cell_or_an_extra_include(tmp_path, monkeypatch):
+    core = (ROOT / "benches/common/channel_core.inc").read_text()
+    for broken in (core.replace(".include $ROOT/cells/gm.spice\n", ""),
+                   core + ".include $ROOT/benches/common/logic.inc\n"):
+        (tmp_path / "benches/common").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "benches/common/channel_core.inc").write_text(broken)
+        monkeypatch.setattr(channel_deck, "ROOT", tmp_path)
+        with pytest.raises(SystemExit):
+            channel_deck.channel_core()
 
 
 def test_running_schedule_matches_the_logic_after_the_search(trace):
