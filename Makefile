@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all main test setup pytest signoff pending mismatch offset-agreement review strobe-shift operation datasheet-plots cpu-rate ci-cost clean
+.PHONY: all main test setup pytest signoff pending mismatch offset-agreement review strobe-shift operation datasheet-plots cpu-rate ci-cost requests clean
 
 all: main
 
@@ -77,6 +77,10 @@ datasheet-plots: model
 # CPU time of a full-channel transient per simulated ms, against the fixed yardstick deck
 cpu-rate: rtl layout
 	$(PYTHON) scripts/cpu_rate.py
+
+# the logic's requests of a calibrated channel, for decks that skip the search (committed)
+requests:
+	$(PYTHON) scripts/requests.py --stop 1.4e-3
 
 # CPU time of `make test` by configuration and bench, sampled from its processes
 ci-cost:

@@ -2,22 +2,22 @@ Distortion of the whole channel at full-scale output
 * supply, reference, clock and reset
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Vclk clk_src 0 PULSE(0 {vdd} 7u 2n 2n 4.998u 10u)
-Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
-.param t_w0=27u
+Vclk clk_src 0 PULSE(0 {vdd} 2u 2n 2n 4.998u 10u)
+Vrst rst_src 0 {vdd}
+.param t_w0=12u
 
-* gain probe after calibration: +probe in windows 44 to 51, -probe in windows 52 to 59
-* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 24, 25 and 28, 29
+* gain probe: +probe in windows 8 to 15, -probe in windows 16 to 23
+* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 6, 7 and 10, 11
 * hold probe windows only.
 .param probe=0.08 edge=50n
-.param t_plus={t_w0+440u} t_minus={t_w0+520u} t_on={t_w0+600u} t_end={t_w0+1680u}
+.param t_plus={t_w0+80u} t_minus={t_w0+160u} t_on={t_w0+240u} t_end={t_w0+1320u}
 Vprobe vprobe 0 PWL(0 0 {t_plus-edge} 0 {t_plus+edge} {probe} {t_minus-edge} {probe}
 + {t_minus+edge} {-probe} {t_on-edge} {-probe} {t_on+edge} 0)
 .csparam probe={probe}
-.csparam t_read_plus1={t_w0+16u+24*20u+3u}
-.csparam t_read_plus2={t_w0+16u+25*20u+3u}
-.csparam t_read_minus1={t_w0+16u+28*20u+3u}
-.csparam t_read_minus2={t_w0+16u+29*20u+3u}
+.csparam t_read_plus1={t_w0+16u+6*20u+3u}
+.csparam t_read_plus2={t_w0+16u+7*20u+3u}
+.csparam t_read_minus1={t_w0+16u+10*20u+3u}
+.csparam t_read_minus2={t_w0+16u+11*20u+3u}
 .csparam t_pause={t_on-0.5u}
 
 * 1 kHz tone at the amplitude that Vamp holds, set from the probe for 0.8 Vpp at the output
@@ -26,16 +26,22 @@ Bdiff vdiff 0 V=v(vprobe) + ((time >= t_on) ? v(vamp)*sin(2*pi*1e3*(time-t_on)) 
 Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
 Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 
-.include $ROOT/benches/common/channel.inc
+* the channel with the requests of a finished search at mid-code
+* The rows ask for distortion, not for the search, so the logic's requests come from sources and the
+* run starts from the operating point with the reset released. Against the channel deck with the
+* logic the figure moved 0.02 dB at ff_hot (-68.20 against -68.22 dBc) for 26% less CPU time.
+.include $ROOT/benches/common/channel_core.inc
+.include $ROOT/benches/common/requests_calibrated.inc
 
+* Keep trtol at 1, as the co-simulated logic would set it
+* At the analog default the fast crossings read up to 2.1 dB more distortion (-61.40 against
+* -63.52 dBc at ss_low_rc), so this bench pays for the finer steps. Finer steps still moved the
+* figure by 0.21 dB or less at ff_hot and the fast crossings (reltol 1e-4 at twice the CPU time,
+* trtol 0.25 at 1.4 times), so the bench keeps these.
+.options trtol=1
 .tran 0.1u {t_end} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
-* Keep the tolerance that XSPICE devices ask for
-* At the analog default that the configurations set, the fast crossings read up to 2.1 dB more
-* distortion (-61.40 against -63.52 dBc at ss_low_rc), so this bench pays for the finer steps.
-set xtrtol=1
-
 * pause after the probe
 stop when time = $&t_pause
 run

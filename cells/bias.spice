@@ -13,17 +13,22 @@ XMOR o_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMD ib_dac iref c_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMDR c_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* VCMI, 4 uA into about 150 kOhm
-* VCMI follows the poly sheet resistance rather than VDD: high where the pairs' VSG is high (ss, cold) and low
-* where it is low (ff, hot), which keeps the transconductor's input pair out of triode at ff_hot.
-* Process and poly do not track, so the crossings of the two bound it: fast hot devices with high
-* resistors leave the transconductor's pair the least V_SD, slow cold devices with low resistors its sinks.
+* VCMI from two gate drops
+* VCMI must sit above the transconductor's sinks and below its pair's sources by the output swing
+* at every corner. The sinks' need barely moves, the pair's sources follow the lvt PMOS threshold and
+* neither follows the poly sheet, so VCMI is a resistor mix of an NMOS diode and a replica of the
+* pair, 0.69 and 0.15 of their drops: 0.52 V at fast and hot devices, 0.57 V at tt, 0.61 V at slow
+* and cold devices, within 5 mV over the resistor corners and the supply.
 XMV vref_p iref v_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 copy into the PMOS diode below
 XMVR v_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XPD vref_p vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same L as its mirror for the 4:1 ratio
-XPV vcmi vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the diode
-XRV1 vcmi rv1 vss sky130_fd_pr__res_high_po w=0.35 l=75 $ two segments of 75 um, 0.50 V at tt; 83 um gave -55 dBc THD with fast devices and high resistors, 70 um -58 dBc with slow devices and low ones
-XRV2 rv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=75
+XPD vref_p vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the two sources below
+XPN vn vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=5 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA in units of the diode, since a 10 um device gave 4.1 uA
+XN vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 mult=4 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four 2/8 um units at about 1 uA each, whose drop moves 0.68 to 0.75 V over the corners
+XPP vp vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
+XP vss vss vp vp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 mult=2 m=2 as=11.6 ad=11.6 ps=88.6 pd=88.6 $ two copies of a pair device at twice its 0.5 uA, bulk on source as in the pair
+XRN vn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=145 $ weights 0.69, 0.15 and 0.16 to ground: 100 kOhm at VCMI
+XRP vp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=667 $ a larger share lifts VCMI at slow devices, where the OTA tail and the common-mode sensing are short of headroom
+XRG vcmi vss vss sky130_fd_pr__res_high_po w=0.35 l=625
 
 * VCMIN and VCMO, a string of 18 units of 20 kOhm: VCMIN at 6, VCMO at 9
 XS1 vss s1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 360 kOhm in all, 5 uA at 1.8 V, so Cf resets barely move VCMO

@@ -44,8 +44,8 @@ XKN1 outn sink_bias sink_n1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74
 XKN2 sink_n1 sink_bias sink_n2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XKN3 sink_n2 sink_bias sink_n3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XKN4 sink_n3 sink_bias sink_deg_n vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKRP sink_deg_p vss vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kOhm halves the sink's noise current and cuts its flicker
-XKRN sink_deg_n vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+XKRP sink_deg_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm cuts the sink's noise current and flicker; 300 kOhm took 37 mV more headroom at the low output peak, 0.4 dB of THD at fast devices with high passives
+XKRN sink_deg_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * sink bias, a replica stack fed from the bias diode
 XSB sink_bias ib sink_src_deg vdd sky130_fd_pr__pfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ 0.375 uA, 3/4 of a tail
@@ -54,7 +54,7 @@ XR1S sink_bias sink_bias rep1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.
 XR2S rep1 sink_bias rep2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XR3S rep2 sink_bias rep3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XR4S rep3 sink_bias rep_deg vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XRSR rep_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+XRSR rep_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * common-mode adjust sinks, 1/4 of the tail current
 * The loop leaves the cell at cm_sense and comes back at cm_gate, so a bench can break it; the core ties the two.

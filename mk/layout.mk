@@ -3,9 +3,10 @@
 PYTHON_EXE ?= python3
 LAYOUT_GDS := build/layout/sampler.gds
 OTA_GDS := build/layout/ota.gds
+OTA_CHANNEL := build/extracted/ota_channel.spice
 
 .PHONY: layout layout-image
-layout: $(LAYOUT_GDS) $(OTA_GDS)
+layout: $(LAYOUT_GDS) $(OTA_GDS) $(OTA_CHANNEL)
 
 $(LAYOUT_GDS): layout/sampler.py layout/kit.py
 	$(PYTHON_EXE) layout/sampler.py --gds $@
@@ -20,13 +21,12 @@ layout-image: layout/sampler.py layout/ota.py layout/kit.py
 
 # The channel simulates the OTA's extraction with its parallel fingers merged, as LVS merges them,
 # which costs 5% of CPU over the schematic where Magic's finger-by-finger netlist cost 20%.
-OTA_CHANNEL := build/extracted/ota_channel.spice
 $(OTA_CHANNEL): $(OTA_GDS) scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/ota.toml ota
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice --out $@
 
 # sign-off reads the drawn sampler and OTA
-signoff: layout $(OTA_CHANNEL)
+signoff: layout
 
 # capacitor totals and ratio errors of the extracted array
 .PHONY: sampler-caps
