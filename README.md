@@ -165,10 +165,10 @@ valid is high from the middle of each odd window to the middle of the next even 
 |---|---|
 | gm | 40/8 um pfet_01v8_lvt pair at 0.5 uA a side with bulks on sources, 1.04 MOhm res_high_po between the sources, degenerated PMOS tails, four-high L = 80 um degenerated NMOS sinks for three quarters of the current, common-mode loop on small adjust sinks for the rest, series input switches and a calibration short to VCMIN |
 | sampler | 40 cap_mim_m3_1 units of 1.875 pF: CA, CB and Cf of 7.5 pF and four 3.75 pF overlap halves per side, lvt NMOS integrate and read switches, lvt transmission gates near mid-rail; drawn in common centroid by layout/sampler.py and simulated from its extraction |
-| ota | folded cascode, pfet_01v8_lvt 100/0.5 um pair at 4 uA a side, L = 12 um folding sinks, switched-capacitor CMFB to VCMO, 2 pF on each output |
+| ota | folded cascode, pfet_01v8_lvt 100/0.5 um pair at 4 uA a side, L = 12 um folding sinks, switched-capacitor CMFB to VCMO, 2 pF on each output; drawn by layout/ota.py and simulated from its extraction |
 | trimdac | 5-bit binary PMOS current DAC of 38.5 nA units steered between the folding nodes, plus a half-LSB unit into trimn during the search |
 | comparator | StrongARM with 16/2 um NMOS inputs on the outputs, 4/1 um latch devices, and kit buffers into a NAND SR latch so that the stored decision never loads the StrongARM's outputs unequally |
-| bias | 1 uA mirrors for the transconductor, the OTA and the DAC; VCMI from 4 uA into res_high_po (0.49 V at tt, 0.52 V at ss_cold, 0.45 V at ff_hot, from the bias_refs bench); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
+| bias | 1 uA mirrors for the transconductor, the OTA and the DAC; VCMI as a res_high_po mix of an NMOS diode drop (0.69) and a replica of the transconductor pair's drop (0.15), 0.57 V at tt, 0.61 V at ss_cold and 0.52 V at ff_hot and within 5 mV over the passives and the supply (bias_refs bench); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
 | phases | kit standard cells with a res_high_po and MIM delay per switch drive, so each switch turns on 22 to 40 ns after its conflicting switches are off |
 | rapsic_core | joins the blocks; the benches put the logic beside it |
 

@@ -36,6 +36,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **THD of -55.5 dBc at fast transistors with high resistors.** VCMI follows the poly resistance, while the transconductor pair's source follows the devices. The sign-off corners always pair slow devices with high resistors, which hid the crossing: fast, hot devices with high resistors put VCMI at 0.64 V against a pair source of 0.93 V, so the pair kept 0.11 V of V_SD at the input peak. A lower VCMI string trades this crossing against slow devices with low resistors, where the sinks run out of headroom: 83 um segments gave -54.9 and -67.3 dBc at the two crossings, 75 um -61.3 and -62.8 dBc, 70 um -62.7 and -57.7 dBc. The string is now two 75 um segments (0.50 V at tt), which with the shorter degeneration gives -61.4 dBc at both fast crossings and -63.4 dBc at slow devices with low passives (scratch runs of the thd bench). A VCMI that tracks the pair's threshold would widen this margin and is the next change to the bias.
 
+- **VCMI on the wrong side of a narrow window.** DC sweeps of the transconductor with its outputs forced, as the integrating capacitors drive them, showed that fast devices leave VCMI a window of 0.50 to 0.555 V: below it the sinks run out of headroom at the low output peak, above it the pair at the high one. Slow devices take anything above about 0.5 V. The poly-tracking VCMI spanned 0.39 to 0.58 V over the corners and crossings, below the window at ff_hot_lv (0.44 V) and ss_low_rc (0.39 V) and above it at ff_high_rc (0.58 V). VCMI is now a resistor mix of an NMOS diode drop and a replica of the pair's drop (0.69 and 0.15 of them, 0.16 to ground, 100 kOhm at VCMI), fitted over the seven corners and crossings, which puts it at 0.52 V at fast and hot devices, 0.57 V at tt and 0.61 V at slow and cold devices, within 5 mV over the passives and the supply (bias_refs). The larger pair weight lifts VCMI at slow devices, where the OTA tail and the common-mode sensing are short of headroom.
+- **Mirror ratio of the VCMI sources.** A 10/8 um PMOS copy of the 2/8 um diode gave 4.1 uA, not 5, so the source is five units with mult. Four 2/8 um NMOS units gave 25 mV more drop than one 8/8 um device at the same density (operating points at tt in a scratch deck).
+- **ff_high_rc short with the new VCMI alone.** THD reached -62.87 dBc there, because the sinks and the pair lose headroom together at the largest input of the lowest gain. The sinks' degeneration went from 300 to 200 kOhm, which frees 37 mV and gives -63.26 dBc, for 5.1 uV more noise (172.7 uVrms at tt). The thd runs before and after the array's mended layout used different sampler extractions, so the THD differences between the two VCMI designs include a part of the layout that was not measured.
+
 ## Sampler
 
 - **No model for the lvt PMOS switches.** pfet_01v8_lvt has no bin under L = 0.35 um. The mid-rail switches now use L = 0.35 um at twice the width.
@@ -104,3 +108,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A longer time step saves nothing.** The channel's time points come from the switch edges, so a maximum step of 0.5 or 1 us in place of 0.25 us cut the alias bench's CPU time by 1 and 5% at tt. The 1 us step moved the 48 kHz rejection from 53.19 to 51.47 dB. A step of 0.125 us (53.21 and 52.28 dB at 48 and 52 kHz) and xtrtol 1 (53.19 and 52.25 dB) agree with the bench's own settings within 0.03 dB, so the extracted array's departure from the formula at 48 kHz is not a simulation error.
 - **The CPU yardstick depends on the load.** The ratio of the power bench's rate to the yardstick's CPU time was 0.161 and 0.160 per second on a machine loaded with about 20 runs, and 0.206 with about 6. The yardstick is smaller than the channel and gains more from an idle cache. Counts in whole-channel ms are therefore good to about 25%, and `make cpu-rate` should run on the machine as CI finds it.
 - **The segment fault cost a 2 ms run.** The planted slip that started the last degeneration segment one node early was caught only by gain_tt, so every CI run repeated the alias bench at tt for it. Halving the degeneration string moves noise only to 174 uV and widening its segments tenfold to 195 uV, under the row, because the tails and sinks set the noise. The tail-degeneration fault moves the model's Gm from 1.54 to 1.77 uS at tt (blocks bench), so it now stands for the slip that moves the model, and the second circuit slip is the adjust sinks' degeneration typed as 75 um for 750 um, which reads 266.8 uV on the noise row.
+- **The THD and model benches paid for a search they do not judge.** Each ran the 440 us calibration before its tones. Both now take the logic's requests of a finished search at mid-code from sources (benches/common/requests_calibrated.inc, written by `make requests`) and start from the operating point with the reset released. At ff_hot the THD bench read -68.20 dBc against -68.22 dBc with the logic, in 568 against 763 s of CPU time, and the model bench's transistors read 23.449 dB at 40 kHz at tt, as after the search. Without XSPICE devices ngspice keeps trtol at 7, so the THD deck sets trtol to 1 itself.
+- **The trim weights took a 32-code sweep.** The model and yield benches need only the bit weights, the half unit and the offset at code 16, so they run eight codes (benches/dac_bits.sp, 140 us in place of 390 us). The weights agree with the sweep within 0.005 mV and the half unit within 0.0014 mV at tt (blocks bench). The mismatch record keeps the whole sweep for its DNL.
