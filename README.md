@@ -46,21 +46,23 @@ Rows that are not met stand in [signoff/pending](signoff/pending), which CI prin
 
 ### Mismatch
 
-`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration. The record was regenerated on this revision, whose comparator bench converges its trip points (doc/notes.md).
+`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The table is that run, made on this revision after its last cell, layout and netlist-order change (the new VCMI, the mended array and the drawn OTA in the channel). The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|
-| Uncalibrated output offset (offset) | -0.49 mV | 9.01 mV | +20.56 mV |
+| Uncalibrated output offset (offset) | -0.86 mV | 9.01 mV | +24.59 mV (seed 38) |
 | Comparator input offset (comparator_offset) | 0.06 mV | 0.97 mV | +2.39 mV |
-| Trim step per code (dac_step) | 3.074 mV | 0.063 mV | 3.224 mV |
-| Largest DNL (dac_step) | 0.17 LSB | 0.09 LSB | 0.39 LSB |
-| Half-LSB unit, on during the search (dac_step) | -1.549 mV | 0.053 mV | -1.709 mV |
+| Trim step per code (dac_step) | 3.106 mV | 0.078 mV | 3.262 mV |
+| Largest DNL (dac_step) | 0.14 LSB | 0.08 LSB | 0.40 LSB |
+| Half-LSB unit, on during the search (dac_step) | -1.575 mV | 0.056 mV | -1.682 mV |
 
-The bit weights spread 3.1% (bit 0) to 2.1% (bit 4). About 2.0% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. Without it bit 4 spreads 0.62% against 2.45% for bit 0, a ratio of 0.25, as sixteen times the area gives.
+The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high and reads its fifth to seventh held samples, 152 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: 24.5875 against 24.5850 mV on seed 38 and 6.9024 against 6.9229 mV on seed 7, 0.021 mV apart at most, on this revision.
+
+The bit weights spread 3.9% (bit 0) to 2.5% (bit 4), and about 2.5% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. The common part now takes up all of bit 4's spread, where the previous record left bit 4 0.62% of its own.
 
 ### Drawn sampler
 
-layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30.47 um at a 35 um pitch in a 10 by 4 core with a ring of 32 dummies, in common centroid. Every capacitor's units sit symmetrically about the array's centre, the halves of each overlap pair are interleaved, and the n side mirrors the p side. Each unit reaches its capacitor's spine by one straight met5 stub, of equal length for the units of one capacitor, and the switches sit in one row below the buses. The cell is 554.0 by 363.6 um (2.014e5 um²). `make layout` writes build/layout/sampler.gds, and `make layout-image` redraws doc/sampler_layout.png from it.
+layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30.47 um at a 35 um pitch in a 10 by 4 core with a ring of 32 dummies, in common centroid. Every capacitor's units sit symmetrically about the array's centre, the halves of each overlap pair are interleaved, and the n side mirrors the p side with the spines of CA and CB, and of each pair's halves, swapped, so that every capacitor sees the same wiring on both sides. Each unit reaches its capacitor's spine by one straight met5 stub, 1.6 um wide at a 3.2 um pitch, with a grounded met5 track between the stubs of any two capacitors. Every bus has a grounded shield on both sides, the transconductor's rail (g) runs between vss and vdd away from the summing and VCMO rails, and the switches sit in one row below the buses. The cell is 554.0 by 363.6 um (2.014e5 um²). `make layout` writes build/layout/sampler.gds, and `make layout-image` redraws doc/sampler_layout.png from it.
 
 ![sampler layout](doc/sampler_layout.png)
 
@@ -68,15 +70,17 @@ layout/sampler.py draws the sampler with klayout.db: 40 cap_mim_m3_1 units of 30
 
 | Capacitor | MIM, pF | Wiring p / n, fF |
 |---|---|---|
-| CA | 7.50 | 311.2 / 320.0 |
-| CB | 7.50 | 353.1 / 358.8 |
-| OA.a | 3.75 | 294.4 / 297.8 |
-| OA.b | 3.75 | 292.1 / 300.4 |
-| OB.a | 3.75 | 319.2 / 321.6 |
-| OB.b | 3.75 | 317.6 / 300.9 |
-| Cf | 7.50 | 45.6 / 46.8 |
+| CA | 7.50 | 356.6 / 363.6 |
+| CB | 7.50 | 388.4 / 395.4 |
+| OA.a | 3.75 | 330.2 / 335.4 |
+| OA.b | 3.75 | 333.5 / 338.8 |
+| OB.a | 3.75 | 349.1 / 350.9 |
+| OB.b | 3.75 | 352.4 / 355.3 |
+| Cf | 7.50 | 49.2 / 50.3 |
 
-The largest ratio error is 0.51% between the halves of an overlap pair (OBA n/OBB n) and 0.41% between the p and n sides (OBB p/OBB n). The samples read through CA and through CB see different couplings to Cf's output plate (26 and 14 fF), so even and odd samples differ in gain by about 0.1% (the residual of the 1 kHz fit in the alias run at tt), which puts an image of an in-band tone near 25 kHz minus its frequency about 60 dB down. The alias bench's tone fit carries that even and odd term.
+The largest ratio error is 0.106% between the halves of an overlap pair and 0.128% between the p and n sides. CA and CB couple 11.5 and 11.1 fF to Cf's output plate, and the halves of a pair differ by 4.3 fF of wiring at most. The same-side couplings between capacitors' stubs total 70 fF, where the first drawing had 245 fF, which had put 48 kHz 1.53 dB above the formula (doc/notes.md, Sampler layout).
+
+A ratio error r between the halves of an overlap pair adds only a quadrature term (r/2)·sin(wT) to 1 + cos(wT), so with the kit's MIM spread (a relative sigma of 1.5e-4 for a half of two units) it moves 48 kHz by 6e-5 dB at 3 sigma. `make alias-mismatch` confirms it on two mismatch seeds at tt: 48 and 52 kHz move by 0.02 dB at most from the nominal 52.46 and 52.74 dB, and the gain by 0.16% at most (run on the mended array before the VCMI change).
 
 ### Drawn OTA
 
@@ -108,7 +112,7 @@ Two commands do all the set-up on a fresh machine of this kind (with ngspice 45,
 
 ```
 make        # the whole IP at tt with 1, 48 and 52 kHz tones: prints gain and rejection, writes build/plots/spectrum_tt.png
-make test   # installs the Python packages, runs the tests, draws the sampler, then `signoff run` on every configuration in signoff/, side by side
+make test   # installs the Python packages, runs the tests, draws the sampler and the OTA, then `signoff run` on the three configurations in signoff/, side by side
 ```
 
 `signoff` is the project's sign-off tool and the project needs it: it runs the benches at every corner and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
@@ -119,10 +123,12 @@ Longer runs are make targets, outside CI.
 
 | Target | What it runs |
 |---|---|
-| `make layout` | layout/sampler.py, which writes build/layout/sampler.gds; `make test` builds it first |
-| `make layout-image` | doc/sampler_layout.png from the GDS |
+| `make layout` | layout/sampler.py and layout/ota.py, which write build/layout/sampler.gds and build/layout/ota.gds, and the OTA's extraction with merged fingers for the channel (build/extracted/ota_channel.spice); `make test` builds them first |
+| `make layout-image` | doc/sampler_layout.png and doc/ota_layout.png from the GDS |
 | `make sampler-caps` | extracts the sampler and prints each capacitor's total and the largest ratio errors |
 | `make mismatch` | the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold; writes tests/cases/mismatch_ss_cold.toml and the worst seed to tests/cases/worst_seed.toml, which the calibrate bench uses |
+| `make offset-agreement` | the short offset deck and the calibrate deck on the worst seed and seed 7 at ss_cold; fails if they differ by more than 0.1 mV |
+| `make alias-mismatch` | the alias bench at tt, nominal and on mismatch seeds 1 and 2 |
 | `make crossings` | each block's shortest bench at the four range crossings; writes doc/crossings.md |
 | `make review` | the runs of the design review (doc/design_review.rst) at their corners |
 | `make strobe-shift` | calibrate at ss_cold with the comparator strobe moved 1 us late and early, each patched into a copy (design review R10) |
@@ -131,7 +137,9 @@ Longer runs are make targets, outside CI.
 | `make logic`, `make reset` | the logic's calibration testbench and reset test in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow/, with its violations, slack, area and power |
 | `make datasheet-plots` | doc/model_response.png and doc/residual_histogram.png from the model and yield runs of the last `signoff run` |
-| `make cpu-rate` | the CPU time of a whole-channel transient per simulated ms |
+| `make cpu-rate` | the CPU time of the yardstick deck and of a whole-channel transient per simulated ms, and revision 8093f92's whole-channel rate on this machine |
+| `make ci-cost` | `make test` with every process's CPU time sampled, by run folder, into build/ci_cost.tsv; `python3 scripts/ci_cost.py build/ci_cost.tsv --rate R` makes the table below |
+| `make requests` | benches/common/requests_calibrated.inc, the logic's requests of a calibrated channel for the THD bench |
 
 ## Pins
 
@@ -198,14 +206,14 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the reason for each size beside the device |
-| layout/ | the klayout.db script that draws the sampler |
+| layout/ | the klayout.db scripts that draw the sampler and the OTA, and their shared kit primitives |
 | rtl/ | the logic |
 | model/ | the real-number model of the channel and its runner |
 | flow/ | the logic's stock OpenROAD flow: script, configuration, constraints and hooks |
 | benches/ | ngspice testbenches, their Python post scripts and command benches; benches/review/ holds the design review's runs |
 | rapsic/ | the measurement code that the benches use |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults, tests/logic/ the logic's testbench and reset test, tests/review/ the strobe patches of the design review |
-| signoff/ | the sign-off configurations of the channel and of the drawn sampler, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel, the drawn sampler and the drawn OTA, the locked limits and the pending list |
 | crossings/ | the range crossings' configuration, outside CI |
 | doc/ | the datasheet, the design review's table, the design notes, the crossings' figures and the plots |
 
