@@ -1,5 +1,6 @@
 """Kit primitives for the drawn cells"""
 
+import argparse
 import os
 import struct
 import zlib
@@ -98,6 +99,16 @@ def contact_rows(height, margin=0.1, size=0.17, pitch=0.34):
     return [start + k * pitch for k in range(count)], start, start + span
 
 
+def gate_contacts(pen, gate_xs, l, contact_y):
+    """Contacts each gate of length l on its strap at contact_y and joins them on li; returns their x."""
+    contact_xs = [gx + l / 2 - 0.085 for gx in gate_xs]
+    for cx in contact_xs:
+        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
+    return contact_xs
+
+
 def mosfet(pen, x0, y0, flavour, w, l, fingers):
     """Draws a MOSFET with gates up, sources to a bar below and drains on second metal.
 
@@ -122,12 +133,8 @@ def mosfet(pen, x0, y0, flavour, w, l, fingers):
         pen.box("poly", gx, y0 - 0.2, gx + l, strap_high)
     pen.box("poly", gate_xs[0] - 0.11, strap_low, gate_xs[-1] + l + 0.11, strap_high)
     contact_y = strap_low + 0.1
-    contact_xs = [gx + l / 2 - 0.085 for gx in gate_xs]
-    for cx in contact_xs:
-        pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
-        pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
+    contact_xs = gate_contacts(pen, gate_xs, l, contact_y)
     pen.box("npc", contact_xs[0] - 0.1, strap_low, contact_xs[-1] + 0.27, strap_high)
-    pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
     gate_x = x0 - 0.8
     pen.box("met1", gate_x - 0.16, contact_y - 0.06, contact_xs[-1] + 0.23, contact_y + 0.23)
     via1(pen, gate_x, contact_y + 0.085)
@@ -294,11 +301,7 @@ def finger_row(pen, x0, y0, flavour, w, l, gates, columns, straps=None):
                 pen.box("poly", gx, strap_low, gx + l, y0 + 0.2)
         pen.box("poly", xs[0] - 0.11, strap_low, xs[-1] + l + 0.11, strap_high)
         contact_y = strap_low + 0.1
-        contact_xs = [gx + l / 2 - 0.085 for gx in xs]
-        for cx in contact_xs:
-            pen.box("licon", cx, contact_y, cx + 0.17, contact_y + 0.17)
-            pen.box("mcon", cx, contact_y, cx + 0.17, contact_y + 0.17)
-        pen.box("li", contact_xs[0] - 0.08, contact_y, contact_xs[-1] + 0.25, contact_y + 0.17)
+        contact_xs = gate_contacts(pen, xs, l, contact_y)
         via_x = x0 - 0.8 if index == 0 else x_end + 0.8
         pen.box("met1", min(via_x - 0.16, contact_xs[0] - 0.06), contact_y - 0.06,
                 max(via_x + 0.16, contact_xs[-1] + 0.23), contact_y + 0.23)
@@ -374,3 +377,22 @@ def tap_ring(pen, x1, y1, x2, y2, kind):
         pen.box(layer, x1 + inset, y2 - 0.6 + inset, x2 - inset, y2 - inset)
         pen.box(layer, x1 + inset, y1 + inset, x1 + 0.6 - inset, y2 - inset)
         pen.box(layer, x2 - 0.6 + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+def draw(name, build, write_png):
+    """Command line of a layout script: draw the cell into a GDS and, on request, a picture."""
+    parser = argparse.ArgumentParser(description=f"Draw the {name} layout")
+    parser.add_argument("--gds", default=f"build/layout/{name}.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+
+    print(f"drawing {name}")
+    layout, cell = build()
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    box = cell.dbbox()
+    print(f"wrote {args.gds}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.0f} um2")
+    if args.png:
+        write_png(args.gds, args.png)
+        print(f"wrote {args.png}")
+    return 0

@@ -20,8 +20,8 @@ BODY = """
 * supply, reference, clock and reset
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 1u
-Vclk clk_src 0 PULSE(0 {{vdd}} 7u 2n 2n 4.998u 10u)
-Vrst rst_src 0 PWL(0 0 12u 0 12.002u {{vdd}})
+Vclk clk_src 0 PULSE(0 {{vdd}} {clock_delay} 2n 2n 4.998u 10u)
+Vrst rst_src 0 {reset}
 .param t_w0={window0}
 
 * input on the pins
@@ -31,7 +31,7 @@ Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 
 {core}
 {channel}
-.tran 0.1u {stop} 0 0.25u
+{initial}.tran 0.1u {stop} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
 run
@@ -76,7 +76,8 @@ def channel_deck(title, stimulus, stop, seed=None):
     # copy the logic beside the deck, since ngspice lower-cases the deck and its paths
     logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
     channel = channel_core() + logic
-    body = BODY.format(window0=f"{WINDOW0 * 1e6:.0f}u", stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u")
+    body = BODY.format(clock_delay="7u", reset="PWL(0 0 12u 0 12.002u {vdd})", window0=f"{WINDOW0 * 1e6:.0f}u",
+                       stimulus=stimulus, core=core, channel=channel, initial="", stop=f"{stop * 1e6:.1f}u")
     if seed is not None:
         header = mismatch_header(header, seed)
     return title + "\n" + header + netlist + body
@@ -122,34 +123,10 @@ OFFSET_STOP = SOURCED_WINDOW0 + 140e-6
 SOURCED_CLOCK_DELAY = 2e-6
 CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 0}
 
-SOURCED_BODY = """
-* supply, reference, clock and a released reset
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 1u
-Vclk clk_src 0 PULSE(0 {{vdd}} {clock_delay} 2n 2n 4.998u 10u)
-Vrst rst_src 0 {{vdd}}
-.param t_w0={window0}
-
-* input on the pins
-Bdiff vdiff 0 V={stimulus}
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
-
-{core}
-{channel}
-* Start with both CMFB phases high
-* The operating point then ties the OTA's outputs to VCMO and its CMFB node to the reference,
-* which would otherwise float.
-.ic {initial}
-.tran 0.1u {stop} 0 0.25u
-.save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-.control
-run
-linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-wrdata channel.txt v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
-.endc
-.end
-"""
+# Start with both CMFB phases high
+# The operating point then ties the OTA's outputs to VCMO and its CMFB node to the reference,
+# which would otherwise float.
+CMFB_START = "* Start with both CMFB phases high\n.ic {}\n"
 
 
 def sourced_deck(title, stimulus, stop, seed=None, **state):
@@ -170,10 +147,10 @@ def sourced_deck(title, stimulus, stop, seed=None, **state):
     events = schedule(SOURCED_WINDOW0 + 1e-9, stop, edges, **state)
     channel = channel_core() + "\n* logic requests from sources\n" + sources(events)
 
-    body = SOURCED_BODY.format(
-        clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",
-        stimulus=stimulus, core=core, channel=channel, stop=f"{stop * 1e6:.1f}u",
-        initial=" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()),
+    initial = CMFB_START.format(" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()))
+    body = BODY.format(
+        clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", reset="{vdd}", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",
+        stimulus=stimulus, core=core, channel=channel, initial=initial, stop=f"{stop * 1e6:.1f}u",
     )
     if seed is not None:
         header = mismatch_header(header, seed)

@@ -14,6 +14,14 @@ REQUESTS = ["r_int_oa", "r_int_ca", "r_int_ob", "r_int_cb", "r_rd_a", "r_rd_b", 
 INTEGRATE = ["r_int_oa", "r_int_ca", "r_int_ob", "r_int_cb"]
 
 
+def search_levels(trim, half, calibrating):
+    """Levels that the search holds for a whole window: input short, trim code, half unit, cal_done."""
+    state = {"r_cal": int(calibrating), "cal_done": int(not calibrating), "r_half": half}
+    for bit in range(5):
+        state[f"r_trim{bit}"] = (trim >> bit) & 1
+    return state
+
+
 def levels(window, second_half, trim=0b10000, half=1, calibrating=True):
     """Request levels while the logic runs, in window `window` (counted from 0) and its half.
 
@@ -35,11 +43,7 @@ def levels(window, second_half, trim=0b10000, half=1, calibrating=True):
         state["r_rs_b" if phase == 1 else "r_rs_a" if phase == 3 else "r_cfr"] = 1
     # valid follows window[0] from each falling edge on
     state["valid"] = int(window % 2 == 1) if second_half else int(window >= 1 and window % 2 == 0)
-    state["r_cal"] = int(calibrating)
-    state["cal_done"] = int(not calibrating)
-    for bit in range(5):
-        state[f"r_trim{bit}"] = (trim >> bit) & 1
-    state["r_half"] = half
+    state.update(search_levels(trim, half, calibrating))
     return state
 
 
@@ -49,11 +53,7 @@ def reset_levels(clock_high, trim=0b10000, half=1, calibrating=True):
     state["r_int_cb"] = 1
     state["r_rs_a"] = 1
     state["r_cm"] = int(clock_high)
-    state["r_cal"] = int(calibrating)
-    state["cal_done"] = int(not calibrating)
-    for bit in range(5):
-        state[f"r_trim{bit}"] = (trim >> bit) & 1
-    state["r_half"] = half
+    state.update(search_levels(trim, half, calibrating))
     return state
 
 
