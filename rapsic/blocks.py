@@ -140,8 +140,10 @@ def read_ac(path, names):
     return frequency, {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(names)}
 
 
-def probed_capacitance(frequency, currents, driven):
+def probed_capacitance(frequency, currents, driven, conductance=0.05):
     """Capacitance of driven probes to every other node, and of each other probe to them.
+
+    The in-phase current may be at most `conductance` of the quadrature one.
 
     Every probe is a voltage source from its node to ground, and the
     driven ones carry 1 V of AC. ngspice counts a source's current from
@@ -160,7 +162,7 @@ def probed_capacitance(frequency, currents, driven):
         raise ValueError("a probe current is not a finite number")
 
     # a conducting path would show as a real part and spoil the figure
-    if abs(drawn.real) > 0.05 * abs(drawn.imag):
+    if abs(drawn.real) > conductance * abs(drawn.imag):
         raise ValueError(f"the driven node draws {drawn.real:.3g} A in phase with its drive, not a capacitance alone")
     total = -drawn.imag / omega
     if total <= 0:
@@ -274,9 +276,14 @@ wrdata gm_node.txt i(vhold_p) i(vhold_n)
         raise ValueError(f"outp's current falls as inp rises (gm {gm:.3g} S)")
 
     # output capacitance of each side, driven differentially so that the common-mode loop stays still
+    # The outputs are current sources whose output conductance (about 19 nS a side at tt with 200 kOhm
+    # under the sinks) draws 5% of the capacitive current at 1 MHz. A higher probe frequency reads the
+    # sink stacks' inner nodes as well (137 against 129 fF at 4 MHz), so the probe stays at 1 MHz and
+    # takes the quadrature part, with up to a quarter of it in phase.
     frequency, node = read_ac(folder / "gm_node.txt", ["outp", "outn"])
     drives = {"outp": 0.5, "outn": -0.5}
-    outputs = [probed_capacitance(frequency[0], {"out": node[side][0] / drive}, ["out"])[0] for side, drive in drives.items()]
+    outputs = [probed_capacitance(frequency[0], {"out": node[side][0] / drive}, ["out"], conductance=0.25)[0]
+               for side, drive in drives.items()]
     return {"gm": gm, "vrange": vrange, "vrange_fit_rms": rms, "c_gm_cell": sum(outputs) / 2}
 
 

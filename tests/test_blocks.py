@@ -149,6 +149,15 @@ def test_conducting_node_is_refused():
         probed_capacitance(FREQUENCY, currents, ["ca"])
 
 
+def test_output_conductance_passes_only_where_allowed():
+    currents = ac_currents(ca=-7.5e-12)
+    currents["ca"] += 0.1 * abs(currents["ca"])
+    with pytest.raises(ValueError, match="in phase"):
+        probed_capacitance(FREQUENCY, currents, ["ca"])
+    total, _ = probed_capacitance(FREQUENCY, currents, ["ca"], conductance=0.25)
+    assert total == pytest.approx(7.5e-12)
+
+
 def test_missing_probe_or_bad_frequency_is_refused():
     with pytest.raises(ValueError, match="driven"):
         probed_capacitance(FREQUENCY, ac_currents(ca=-7.5e-12), ["cb"])
