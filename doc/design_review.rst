@@ -147,3 +147,83 @@ The first landing was read against the specification, and the remaining plan by 
      - The comparator strobed in every even window for as long as the channel ran, and its kickback was a glitch on the held output inside the valid interval.
      - cal_sar asks for strobes only until the search ends. phase_gen registers the request at the edge that starts the next window, so window 40 gets the last strobe and the comparator stays in reset from window 41 on.
      - The logic bench (tests/logic/calibration_bench.sv) checks in each of its 49 calibrations that no strobe comes after cal_done or while the input is connected, with the decisions and the cal_done timing. ``make strobe-shift`` for R10 was run on this logic.
+
+Review of the finished channel and of the next change
+------------------------------------------------------
+
+The finished channel was read against the specification and run on a clean clone (P1 to P7), and the plan for this change by one more reviewer (Q1 to Q5). The table keeps each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - P1
+     - serious
+     - CI took 269 CPU-minutes on a machine whose power bench ran at 6.15 CPU-minutes per simulated ms, against 120 at 2.05, so a slow 2-core machine would need about 135 minutes.
+     - CPU time is counted in whole-channel ms through a fixed yardstick (benches/yardstick.sp, kit devices alone). The yield takes its offset from a short deck (Q2), the trim weights from eight codes in place of the 32-code sweep, the model and THD benches skip the search with the logic's requests from sources, and the fault that reran the 2 ms alias bench is replaced (P6). The drawn OTA's merged extraction costs 5% where Magic's finger netlist cost 20%. The configurations allow three times signoff's time-outs, for two cores.
+     - ``.ci/run`` on a clean clone of 6c1998a: 178.2 CPU-minutes, 34.4 whole-channel ms at this machine's 5.18, with ``make crossings`` running beside its first 13 minutes. The quiet run of the revision before, completed by the parts it missed, comes to about 157 CPU-minutes, 30 whole-channel ms. The reviewers' run of 8093f92 was 44, the README's before it 59. Open until one quiet complete run shows it, in signoff/pending. Per-bench table in the README (Simulation cost).
+   * - P2
+     - serious
+     - THD read -61.4 dBc at both fast crossings and -60.9 dBc at 0.81 Vpp in one run, and moved 2.1 dB with the truncation tolerance.
+     - VCMI is now a resistor mix of an NMOS diode drop and a replica of the pair's drop (0.52 V at fast and hot devices, 0.57 V at tt, 0.61 V at slow and cold devices, within 5 mV over the passives and the supply), and the sinks' degeneration is 200 kOhm. Convergence: reltol 1e-4 moved the figure by 0.21 dB or less at ff_hot and both fast crossings, trtol 0.25 by 0.08 dB, so the bench keeps xtrtol 1 at the default reltol.
+     - thd in the CI run of 6c1998a: -67.00, -68.21 and -68.16 dBc at tt, ss_cold and ff_hot. At the crossings, thd runs on this revision's cells with the logic-driven bench (build/h_thd, before the bench took its sourced start, which moved ff_hot by 0.02 dB): -66.54 dBc at ss_cold_hv, -64.55 at ff_hot_lv, -69.22 at ss_low_rc and -63.26 at ff_high_rc (-63.21 at reltol 1e-4), so every corner and crossing is at -63 dBc or better, ff_high_rc by 0.26 dB. Probe gains 3.057 to 5.469 over the crossings: the lower margin grew from 0.05 to 0.057, the upper one fell from 0.161 to 0.131, which stands in signoff/pending. ``make crossings`` was not rerun on this revision, so doc/crossings.md still holds the figures of revision 3113f98.
+   * - P3
+     - minor
+     - On the extraction 48 kHz read 1.53 dB above the formula at tt, where the schematic read within 0.24 dB.
+     - A bisection of the extracted netlist at tt found the cause in the drawing: stubs of different capacitors side by side (+3.3 dB at 48 kHz) and the g rail between the sum and VCMO rails (-2.3 dB). The stubs are shielded by grounded met5 tracks and the g rail moved between vss and vdd (doc/notes.md, Sampler layout). The rest (0.49 and 0.47 dB with every coupling moved to ground) is the circuit's: c_gm, which the model has, and the transconductor's output conductance (8.8 nS a side), which moves 40 kHz by under 0.02 dB and is left out of the model. The departure is not numerical: a 0.125 us step and xtrtol 1 agree with the bench within 0.03 dB.
+     - alias in the CI run of 6c1998a: 48 and 52 kHz 0.76 and 0.34 dB above the formula at tt (1.53 and -0.10 dB before). The model against the transistors at 40 kHz: 0.084, 0.074 and 0.106 dB at tt, ss_cold and ff_hot (0.35, 0.31 and 0.43 dB before). Closed.
+   * - P4
+     - minor
+     - CA and CB coupled 26 and 14 fF to Cf's output plate and the overlap halves' wiring differed by up to 20.7 fF, so even and odd samples differed in gain by 0.096% at tt.
+     - The right side swaps the spines of CA and CB and of each pair's halves, and every spine runs equally high: 11.5 and 11.1 fF to the output plate, halves within 4.3 fF (``make sampler-caps``). The alias bench prints the term as even_odd_gain_pct.
+     - even_odd_gain_pct in the CI run of 6c1998a: 0.037% at tt, 0.026% at ss_cold, 0.037% at ff_hot, against 0.03%. The same netlist read 0.025% at xtrtol 1, so at this level the figure follows the time step. Open, in signoff/pending.
+   * - P5
+     - serious
+     - The rejection row had no mismatch figure, though the double null rests on the overlap halves' ratio.
+     - With halves C(1 ± r/2) the earlier sample takes (1 - r/2)/2 of the shared window and the later one (1 + r/2)/2, so the response is 1 + cos(wT) - j(r/2)sin(wT) with T = 10 us: the error is in quadrature and adds in power. At 48 kHz 1 + cos(wT) = 7.9e-3 and sin(wT) = 0.125. The kit's MIM unit has a relative sigma of 1.5e-4, a half holds two units, so at 3 sigma (r/2)sin(wT) = 2.9e-5 and the response moves by 6e-5 dB. The drawn halves' own 0.11% gives 4e-4 dB.
+     - ``make alias-mismatch`` at tt on the mended array: 52.46 and 52.74 dB at 48 and 52 kHz nominal, seed 1 +0.02 and -0.01 dB, seed 2 +0.01 and -0.01 dB, gains within 0.16%. Closed.
+   * - P6
+     - minor
+     - The planted segment fault was caught only by gain_tt, so every CI run repeated the 2 ms alias bench at tt.
+     - The tail-degeneration fault, caught by the noise row, also moves the model's Gm from 1.54 to 1.77 uS at tt (blocks bench), so it stands for the slip that moves the model. The segment fault gave way to a second noise-row slip, the adjust sinks' degeneration typed as 75 um for 750 um. Halving the degeneration string (174 uV) or widening its segments tenfold (195 uV) stays under the noise row, and slips in the common-mode loop left its margin above 78 deg, so no short row catches the segment slip itself.
+     - signoff's faults check in the CI run of 6c1998a: both noise-row slips caught, with the layout slips of the sampler and the OTA (LVS) and the logic slip. The faults check of the channel took 8 s where the segment fault's alias rerun took 7.5 minutes of serial wall time. Closed.
+   * - P7
+     - serious
+     - After a 100 us clock stop the two samples that follow the restart are about 0.4 V off with valid high (the operation bench reads 519 mV).
+     - Open. The datasheet asks for an rst_n pulse after a clock interruption, which calibrates the channel again. A clock-loss detector that drops valid follows in a later change.
+     - ``make operation`` at tt. Not rerun on this revision.
+   * - Q1
+     - fatal
+     - The drawn OTA's extraction, a tracking VCMI and the changed array move every later mismatch draw, so the calibrate bench's 0.1 mV guard would fail at ss_cold.
+     - The mismatch record and the worst seed were regenerated from one ``make mismatch`` run after the last cell, layout and netlist-order change.
+     - ``make mismatch`` on this revision (after the VCMI, the mended array and the drawn OTA): worst seed 38 at 24.5875 mV. The calibrate bench's guard held in the CI run of 6c1998a (offset before trim 24.5850 mV at ss_cold, residual 0.80 mV).
+   * - Q2
+     - serious
+     - A short offset deck with the trim at code 16 and the half unit off reads about 1.55 mV away from the calibrate deck's waiting samples.
+     - benches/offset.py builds the channel deck with every device line in its order and only the logic and its bridges replaced by sources of its requests (trim 10000, half unit on, calibration short closed, strobes in even windows), from an operating point with both CMFB phases high. tests/test_logic_sources.py checks the sources against the logic's own trace in Icarus through the waiting samples and after the search.
+     - ``make offset-agreement`` at ss_cold on this revision: 24.5875 against 24.5850 mV on seed 38 and 6.9024 against 6.9229 mV on seed 7. On the previous record seeds 33 and 7 agreed within 0.023 and 0.034 mV, after the first short deck, read at its third to fifth samples, missed seed 7 by 0.32 mV (doc/notes.md).
+   * - Q3
+     - serious
+     - The listed cuts could not reach 32 whole-channel ms, and ``make cpu-rate`` timed a bench that would itself simulate the drawn OTA.
+     - ``make cpu-rate`` times the yardstick beside the power bench, and counts whole-channel ms at revision 8093f92's rate in yardstick units. ``make ci-cost`` samples every process of ``make test`` and gives the table in the README.
+     - See P1.
+   * - Q4
+     - serious
+     - Without the 42 fF from gp and gn the extracted array read 5.0 and 2.5 dB above the formula, so shielding alone would move the response further off, and the halves' wiring alone left 0.07% between even and odd samples.
+     - Bisected and mended with P3 and P4.
+     - See P3 and P4.
+   * - Q5
+     - serious
+     - A 40-seed rejection through the model would compare unrelated draws and a near-zero quantity.
+     - Closed by the analysis of P5, confirmed on two seeds with the transistor alias bench.
+     - See P5.
+   * - O1
+     - minor
+     - The drawn OTA's extraction leaves out well proximity and diffusion length (LOD), wire resistance (capacitance only), substrate coupling (vss is one node) and coupling to neighbouring blocks, and Magic gives a shared diffusion's whole area to one device.
+     - The pair's fingers sit 2.4 to 4 um from their well edge and every matched row ends in dummies with its A and B fingers in equal positions (ABBAABBA and BAABBAAB for the pair, PPNNNNPP for the loads, crossed rows for the sinks), so both proximity effects are common to the two sides to first order. The area that Magic moves lands on dummies at zero bias. Left unmodelled.
+     - ``signoff run signoff/ota.toml``: DRC and LVS pass, ota_pm on the extraction 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot in the CI run of 6c1998a. The outputs load vss with 29.3 and 21.9 fF, equal in total (54.7 and 54.3 fF).

@@ -11,38 +11,38 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 ## Results
 
-Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler from its extraction (Magic, capacitance only) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
+Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler and the drawn OTA from their extractions (Magic, capacitance only, the OTA's fingers merged) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The THD and model benches take the logic's requests of a finished search from sources instead (see Simulation cost). The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
 
-The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 3113f98 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. The later revisions change documents, plots, the plot script and the pending list only. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler in them is extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 6c1998a (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.25 dB | 52.27 dB | 52.37 dB | alias |
-| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.06 | 3.41 | 4.86 | alias |
-| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -66.6 dBc | -68.4 dBc | -64.8 dBc | thd |
-| OTA phase margin, least of readout and hold | at least 60 deg | 88.6 deg | 88.9 deg | 88.5 deg | ota_loop |
-| Residual output offset after calibration, seed 33 | at most 8 mV | 0.25 mV | 0.49 mV | 1.86 mV | calibrate |
+| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.42 dB | 52.34 dB | 52.64 dB | alias |
+| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.066 | 3.413 | 4.880 | alias |
+| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -67.0 dBc | -68.2 dBc | -68.2 dBc | thd |
+| OTA phase margin, least of readout and hold | at least 60 deg | 88.2 deg | 88.4 deg | 88.0 deg | ota_loop |
+| Residual output offset after calibration, seed 38 | at most 8 mV | 0.08 mV | 0.80 mV | 0.76 mV | calibrate |
 | Calibration yield, 40 seeds, model | at least 38 of 40 (stretch at 5 mV) | | 40 of 40 (40 at 5 mV) | | yield |
-| Model against transistors, 40 kHz against 1 kHz | at most 1 dB | 0.35 dB | 0.31 dB | 0.43 dB | model |
-| Transconductor common-mode loop phase margin | at least 60 deg | 88.8 deg | 88.9 deg | 89.2 deg | gm_cmfb |
+| Model against transistors, 40 kHz against 1 kHz | at most 1 dB | 0.084 dB | 0.074 dB | 0.106 dB | model |
+| Transconductor common-mode loop phase margin | at least 60 deg | 88.7 deg | 88.9 deg | 88.6 deg | gm_cmfb |
 | Start-up, supply ramp to settled samples | at most 200 us | 95 us | 95 us | 95 us | startup |
-| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 167.5 uVrms | | | noise |
-| Supply power | at most 500 uW at tt | 64 uW | | | power |
+| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 172.6 uVrms | | | noise |
+| Supply power | at most 500 uW at tt | 69 uW | | | power |
 | Logic testbench failures, calibrations checked | none, at least 32 | 0 of 49 | | | logic |
 | Unknown logic outputs after reset | none | 0 | | | reset |
 | Logic flow: route violations, setup and hold slack | none, at least 0 ns | 0, 2997 ns, 0.159 ns | | | flow |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array in the whole channel: 52.25, 52.28 and 52.37 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its verdict is SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it (1.53 and -0.10 dB at tt). Most of the 48 kHz difference comes from 42 fF of coupling between the transconductor outputs and the OTA side of the drawn array (doc/notes.md).
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.40, 52.36 and 52.64 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The OTA's configuration judges the OTA's phase margin on its extraction: 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.76 and 0.34 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.026% at ss_cold, 0.037% at ff_hot). At this level the figure follows the time step: the same netlist read 0.025% with xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
 
-The noise figure is a .noise estimate: 162.4 uV from the transconductor weighted by the sample window and 41.1 uV from the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it: 130 uV, 212 uV with the figure. Seed 33 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 20.565 mV (tests/cases/worst_seed.toml, from `make mismatch`).
+The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (128.8 uV, 215.3 uV with the figure; the figure itself is 167.7 uV from the transconductor and 40.8 uV from the OTA). Seed 38 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 24.59 mV (tests/cases/worst_seed.toml, from `make mismatch` on this revision).
 
-The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the channel (the calibrate deck stopped after the waiting samples), its comparator offset and trim bit weights from the comparator_offset and dac_step decks, and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.97 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset, comparator offset and trim step.
+The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the short offset deck, its comparator offset from the comparator_offset deck and its trim bit weights from eight codes of the trim DAC (benches/dac_bits.sp), and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.20 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0001 mV for the trim step, whose record comes from the whole sweep.
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um (noise row, 288 uVrms), the last degeneration segment started one node early, which raises the model's Gm parameter with the transistors' gain (gain_tt row, 4.507), one overlap unit wired to the other half of its pair (LVS of the sampler), and the half-LSB unit dropped one decision early (logic_bench row, 10 failures).
+Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm from 1.54 to 1.77 uS at tt (noise row), the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
+doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the previous revision's table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
 
-Rows that are not met stand in [signoff/pending](signoff/pending), which CI prints. None stands there now.
+Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above and the gain's upper margin at the range crossings.
 
 ### Mismatch
 
@@ -88,15 +88,15 @@ layout/ota.py draws the OTA with klayout.db from the primitives in layout/kit.py
 
 ![OTA layout](doc/ota_layout.png)
 
-signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias and the sampler's schematic around it in the ota_loop deck. The extraction against the schematic in that deck (`signoff run signoff/ota.toml` and `signoff sim signoff/ota.toml ota_loop --schematic`, before the VCMI change):
+signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias and the sampler's schematic around it in the ota_loop deck. The extraction against the schematic in that deck (the CI run below and `signoff sim signoff/ota.toml ota_loop --schematic --corner C`, on this revision):
 
 | Corner | Readout margin | Hold margin | Readout crossing | DC gain |
 |---|---|---|---|---|
-| tt | 89.85 (89.94) deg | 87.90 (88.45) deg | 388.1 (391.3) kHz | 65.95 (65.64) dB |
-| ss_cold | 89.91 (89.99) deg | 88.46 (88.95) deg | 368.2 (371.5) kHz | 66.32 (66.08) dB |
-| ff_hot | 89.81 (89.91) deg | 87.65 (88.21) deg | 395.0 (398.4) kHz | 63.29 (62.97) dB |
+| tt | 89.86 (89.96) deg | 87.90 (88.45) deg | 390.1 (393.3) kHz | 66.37 (66.08) dB |
+| ss_cold | 90.01 (90.09) deg | 88.46 (88.96) deg | 370.3 (373.6) kHz | 66.74 (66.52) dB |
+| ff_hot | 89.79 (89.89) deg | 87.58 (88.16) deg | 403.4 (406.1) kHz | 64.81 (64.50) dB |
 
-The schematic's figures are in parentheses. The drawing costs about 1% of readout crossing, 2.5% of hold crossing and half a degree of margin, and adds 0.3 dB of gain.
+The schematic's figures are in parentheses. The drawing costs about 1% of readout crossing and half a degree of hold margin, and adds 0.3 dB of gain.
 
 The channel's benches simulate the same extraction with its parallel fingers merged into multiplied devices (scripts/merge_fingers.py, run by `make layout`'s OTA netlist rule), as LVS merges them. Every wiring capacitance stays, and the power bench reads the same current with either netlist at tt. Magic's netlist holds 100 fingers, which cost 20% of CPU time in the power bench against 5% for the merged 37 devices (`signoff sim` of the power bench at tt with each, side by side). Each merged device draws its mismatch once with mult equal to its finger count, so its spread is that of the fingers together.
 
@@ -104,7 +104,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 
 ### Range crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row, from a run on revision 3113f98 (its three last crossings ran side by side, each with the target's own command). Every row that those benches judge is met at every crossing: THD is -61.5 and -61.4 dBc at the two fast crossings and -63.5 dBc at slow devices with low passives, the phase margins are 88.5 deg or more, start-up takes 95 to 115 us, and the non-overlap gaps are 21 to 38 ns with edges of 3.1 ns at most. The gain, which the alias bench measures, ran 3.04 at fast devices with high passives and 5.39 at slow devices with low ones in scratch runs of the alias bench on the previous revision, which are not part of `make crossings`.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row, from a run on revision 3113f98. It was not rerun on this revision, whose new VCMI changes the crossings most. The THD figures at the crossings on this revision's cells come from single thd runs with the bench as it was before its sourced start (which moved ff_hot by 0.02 dB): -66.54 dBc at ss_cold_hv, -64.55 dBc at ff_hot_lv, -69.22 dBc at ss_low_rc and -63.26 dBc at ff_high_rc, with reltol 1e-4 moving ff_high_rc by 0.05 dB. The same runs read probe gains of 3.057 (ff_high_rc) to 5.469 (ss_low_rc) against the gain row's 3.0 and 5.6. The transconductor tail keeps 0.355 V or more at the positive THD peak, the OTA's tail 0.541 V or more in every phase, and both loops 88.4 deg or more at every crossing (r2_headroom, r3_ota_phases, gm_cmfb and ota_loop on the same cells). Start-up was not run at the crossings on this revision.
 
 ## Getting started
 
@@ -219,6 +219,45 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 ## Simulation cost
 
-`make test` runs the two configurations side by side. On the eight cores of this machine, `.ci/run` on a clean clone of revision 99daaa9 with an empty HOME took 19.5 minutes of wall time and 120 CPU minutes (7,073 s of user and 107 s of system time), nearly all of it in the two `signoff run`s: 951 s of spec checks and 205 s of planted faults for the channel, 500 s of spec checks for the sampler, run together. Its figures equal those of the table, from the run on 3113f98, which took 19.4 minutes and 111 CPU minutes. The yield row's 40 samples take about 30 CPU minutes (43 s of CPU a sample in a two-sample trial). At that CPU time a two-core machine needs about an hour, inside the 120 minutes CI is allowed.
+Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings. Both configurations set it back to the analog default (`set xtrtol=7` in [spice] init), which halved the CPU time of every whole-channel bench. The THD and phases benches keep the finer steps in their own decks, since distortion and edge times moved with them (doc/notes.md). `make cpu-rate` times the power bench, a whole-channel transient of 287 us with the logic and the extracted sampler, on one thread: 2.05 CPU minutes per simulated ms, measured while `make crossings` loaded the machine. That is inside the 3 minutes per ms of the run-time budget in the Rapsic architecture (Budgets), where the previous revision took 5.78.
+On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME then took CI2_WALL minutes of wall time and CI2_CPU CPU-minutes on eight cores, which is CI2_MS whole-channel ms. The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
+
+CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_watch.py, summed by scripts/ci_cost.py). Before is revision 8093f92, run on this machine while three other workers loaded it (12 to 16 runs at once, whole-channel ms at about 5.5 CPU-minutes each): its alias and THD runs were stopped by signoff's 30-minute time-out, so their figures are the CPU time up to that point. After is the CI run above.
+
+| Configuration and bench | Before, CPU-minutes | Before, whole-channel ms | After, CPU-minutes | After, whole-channel ms |
+|---|---|---|---|---|
+| rapsic yield | 75.2 | 13.67 | 40.9 | 7.90 |
+| rapsic thd | 31.2 | 5.67 | 38.8 | 7.50 |
+| sampler alias | 31.5 | 5.72 | 33.4 | 6.45 |
+| rapsic alias | 31.4 | 5.70 | 30.3 | 5.84 |
+| rapsic model | 15.7 | 2.86 | 9.8 | 1.88 |
+| rapsic calibrate | 10.2 | 1.86 | 9.1 | 1.75 |
+| rapsic startup | 4.0 | 0.72 | 4.1 | 0.79 |
+| rapsic flow | 3.3 | 0.61 | 3.6 | 0.69 |
+| unsampled (short processes) | 2.3 | 0.42 | 3.4 | 0.66 |
+| rapsic power | 1.5 | 0.27 | 1.4 | 0.27 |
+| other (.) | 1.2 | 0.23 | 1.1 | 0.21 |
+| rapsic ota_loop | 0.8 | 0.14 | 0.8 | 0.15 |
+| ota ota_loop | - | - | 0.7 | 0.14 |
+| other (build) | 0.3 | 0.06 | 0.5 | 0.09 |
+| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.04 |
+| rapsic faults | 7.2 | 1.30 | 0.1 | 0.02 |
+| rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 |
+| ota faults | - | - | 0.0 | 0.00 |
+| sampler faults | 0.0 | 0.00 | 0.0 | 0.00 |
+| rapsic gm_cmfb | 0.0 | 0.01 | 0.0 | 0.00 |
+| whole run | 216.0 | 39.27 | 178.2 | 34.40 |
+
+The cuts, each measured before it was taken (doc/notes.md, Simulation time):
+
+| Cut | Saving |
+|---|---|
+| Yield: offset before trim from the short offset deck (152 us, no co-simulation) in place of the calibrate deck stopped after the waiting samples (247 us) | about 40% of each sample's channel run |
+| Yield and model: trim weights from eight codes in place of the 32-code sweep | 11 of 17 s a sample |
+| THD: the logic's requests of a finished search from sources, from a sourced start, in place of the 440 us search | 26% of each THD run, figure within 0.02 dB |
+| Model: the transistors take the tones from a sourced start | 34% of its channel run, figure unchanged |
+| The fault that reran the 2 ms alias bench at tt gave way to a noise-row slip | one alias run |
+| The drawn OTA's extraction with merged fingers in place of Magic's finger netlist | 5% over the schematic against 20% |
+
+A longer maximum time step did not help, because the channel's time points come from its switch edges (doc/notes.md). ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings, so the configurations set it back (`set xtrtol=7` in [spice] init). The THD deck, which has no XSPICE devices now, sets trtol to 1 itself, and the phases bench keeps xtrtol 1, since distortion and edge times move with it. The configurations allow three times signoff's time-outs (patience = 3), because `make test` runs them side by side and on two cores a 2 ms channel transient shares its core.

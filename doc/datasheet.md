@@ -4,7 +4,7 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 A transconductor turns the input into a current, which is integrated on MIM capacitors in 10 us windows. Every 20 us an OTA collects three consecutive windows, weighted 1, 2, 1, onto its feedback capacitor and holds the result. A comparator on the output and a 5-bit successive-approximation search set a trim current in the OTA during calibration.
 
-Every figure below names the run that made it and says whether it comes from the transistors or from the behavioural model. The channel's transistor benches simulate the drawn capacitor array from its extraction and every other block on its schematic (with junction areas and estimated wire loads), with the logic in Icarus. CI stands for `signoff run signoff/rapsic.toml` as `.ci/run` made it on a clean clone of revision 3113f98.
+Every figure below names the run that made it and says whether it comes from the transistors or from the behavioural model. The channel's transistor benches simulate the drawn capacitor array and the drawn OTA from their extractions and every other block on its schematic (with junction areas and estimated wire loads), with the logic in Icarus. CI stands for `signoff run signoff/rapsic.toml` as `.ci/run` made it on a clean clone of revision 6c1998a.
 
 ## Pins
 
@@ -39,28 +39,28 @@ Transistor figures at the three sign-off corners: tt (typical, 1.8 V, 27 C), ss_
 
 | Parameter | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|
-| Differential gain at 1 kHz | 4.06 | 3.41 | 4.86 | 3.8 to 4.2 at tt, 3.0 to 5.6 | transistors, extracted array (alias, CI) |
-| Rejection of 48 to 52 kHz against 1 kHz | 52.25 dB | 52.27 dB | 52.37 dB | at least 30 dB | transistors, extracted array (alias, CI) |
-| 48 kHz against 1 kHz (formula 51.66 dB) | 53.19 dB | 53.10 dB | 53.59 dB | | transistors, extracted array (alias, CI) |
-| 40 kHz against 1 kHz (formula 22.81 dB) | 23.45 dB | 23.37 dB | 23.63 dB | | transistors, extracted array (model bench, CI) |
-| 40 kHz against 1 kHz, model | 23.10 dB | 23.06 dB | 23.20 dB | within 1 dB of the transistors | model (model bench, CI) |
-| THD, 1 kHz at 0.8 Vpp output | -66.6 dBc | -68.4 dBc | -64.8 dBc | at most -60 dBc | transistors, extracted array (thd, CI) |
-| Residual output offset after calibration | 0.25 mV | 0.49 mV | 1.86 mV | at most 8 mV | transistors, extracted array, with the logic (calibrate, CI) |
-| Output noise, 0 to 25 kHz, .noise estimate | 167.5 uVrms | | | at most 200 uVrms at tt | transistors, schematic (noise, CI) |
-| Sampled noise, left out of the figure above | 130 uVrms (212 uVrms with it) | | | | estimate from the same run |
-| OTA phase margin, readout and hold | 88.6 deg | 88.9 deg | 88.5 deg | at least 60 deg | transistors, schematic with its switch and capacitor loads (ota_loop, CI) |
-| Transconductor common-mode loop phase margin | 88.8 deg | 88.9 deg | 89.2 deg | at least 60 deg | transistors, schematic (gm_cmfb, CI) |
-| Start-up from the supply ramp | 95 us | 95 us | 95 us | at most 200 us | transistors, extracted array (startup, CI) |
-| Supply power, running | 64 uW | | | at most 500 uW at tt | transistors, extracted array (power, CI) |
+| Differential gain at 1 kHz | 4.07 | 3.41 | 4.88 | 3.8 to 4.2 at tt, 3.0 to 5.6 | transistors, extracted array and OTA (alias, CI) |
+| Rejection of 48 to 52 kHz against 1 kHz | 52.42 dB | 52.34 dB | 52.64 dB | at least 30 dB | transistors, extracted array and OTA (alias, CI) |
+| 48 kHz against 1 kHz (formula 51.66 dB) | 52.42 dB | 52.34 dB | 52.64 dB | | transistors, extracted array and OTA (alias, CI) |
+| 40 kHz against 1 kHz (formula 22.81 dB) | 23.15 dB | 23.11 dB | 23.21 dB | | transistors, extracted array and OTA (model bench, CI) |
+| 40 kHz against 1 kHz, model | 23.06 dB | 23.04 dB | 23.11 dB | within 1 dB of the transistors | model (model bench, CI) |
+| THD, 1 kHz at 0.8 Vpp output | -67.0 dBc | -68.2 dBc | -68.2 dBc | at most -60 dBc | transistors, extracted array and OTA (thd, CI) |
+| Residual output offset after calibration | 0.08 mV | 0.80 mV | 0.76 mV | at most 8 mV | transistors, extracted array and OTA, with the logic (calibrate, CI) |
+| Output noise, 0 to 25 kHz, .noise estimate | 172.6 uVrms | | | at most 200 uVrms at tt | transistors, schematic (noise, CI) |
+| Sampled noise, left out of the figure above | 128.8 uVrms (215.3 uVrms with it) | | | | estimate from the same run |
+| OTA phase margin, readout and hold | 88.2 deg | 88.4 deg | 88.0 deg | at least 60 deg | transistors, extracted OTA with its switch and capacitor loads (ota_loop, CI) |
+| Transconductor common-mode loop phase margin | 88.7 deg | 88.9 deg | 88.6 deg | at least 60 deg | transistors, schematic (gm_cmfb, CI) |
+| Start-up from the supply ramp | 95 us | 95 us | 95 us | at most 200 us | transistors, extracted array and OTA (startup, CI) |
+| Supply power, running | 69 uW | | | at most 500 uW at tt | transistors, extracted array and OTA (power, CI) |
 | Calibration yield, 40 mismatch seeds | | 40 of 40 | | at least 38 of 40 | model fed by transistor benches (yield, CI) |
 
-The residual offset is taken on mismatch seed 33, the seed with the largest uncalibrated offset of seeds 1 to 40 at ss_cold (20.56 mV before trim). The noise figure is a .noise estimate of the transconductor, weighted by the sample window, and of the OTA in the 0 to 25 kHz band of the 50 kS/s output. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen on the feedback capacitor and the array's kT/C) is left out of the figure and given beside it.
+The residual offset is taken on mismatch seed 38, the seed with the largest uncalibrated offset of seeds 1 to 40 at ss_cold (24.59 mV before trim). The noise figure is a .noise estimate of the transconductor, weighted by the sample window, and of the OTA in the 0 to 25 kHz band of the 50 kS/s output. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen on the feedback capacitor and the array's kT/C) is left out of the figure and given beside it.
 
 ## Response
 
 ![model response](model_response.png)
 
-The plot shows the behavioural model with its parameters from the block simulations of the CI run at tt, against the ideal response. The model's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.43 dB at every corner. The transistors attenuate 40 kHz 23.45 dB below 1 kHz at tt, where the ideal response gives 22.81 dB, and reject 48 and 52 kHz by 52.25 dB at least. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The coupling from the transconductor's outputs to the OTA side of the drawn array, which adds up to 1.5 dB of rejection at 48 kHz, is not.
+The plot shows the behavioural model with its parameters from the block simulations of the CI run at tt, against the ideal response. The model's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.11 dB at every corner. The transistors attenuate 40 kHz 23.15 dB | 23.11 dB | 23.21 dB |TT dB below 1 kHz at tt, where the ideal response gives 22.81 dB, and reject 48 and 52 kHz by 52.34 dB at least. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring, about 0.3 dB at 48 and 52 kHz and under 0.02 dB at 40 kHz, is not.
 
 ## Mismatch and calibration
 
@@ -68,12 +68,12 @@ The plot shows the behavioural model with its parameters from the block simulati
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|
-| Uncalibrated output offset | -0.49 mV | 9.01 mV | +20.56 mV |
+| Uncalibrated output offset | -0.86 mV | 9.01 mV | +24.59 mV |
 | Comparator input offset | 0.06 mV | 0.97 mV | +2.39 mV |
-| Trim step per code | 3.074 mV | 0.063 mV | 3.224 mV |
-| Half-LSB unit during the search | -1.549 mV | 0.053 mV | -1.709 mV |
+| Trim step per code | 3.106 mV | 0.078 mV | 3.262 mV |
+| Half-LSB unit during the search | -1.575 mV | 0.056 mV | -1.682 mV |
 
-The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. All 40 seeds calibrate to 8 mV or less within 64 clock cycles (44 in every case), and all 40 to 5 mV or less. The largest residual is 3.97 mV (CI).
+The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a short whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. DS_Every seed ends within 3.20 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0001 mV for the trim step, whose record comes from the whole sweep.
 
 ![residual histogram](residual_histogram.png)
 
@@ -81,8 +81,9 @@ The calibration yield is taken by the yield bench on the same 40 seeds at ss_col
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power at tt, running | 64.1 uW, the 1 uA reference included | power bench, CI |
+| Supply power at tt, running | 69.0 uW, the 1 uA reference included | power bench, CI |
 | Drawn capacitor array and switches | 554.0 by 363.6 um (0.201 mm²) | layout/sampler.py |
+| Drawn OTA | 111.7 by 150.4 um (0.017 mm²) | layout/ota.py |
 | Logic, placed and routed on sky130hd | 2,067 um² of cells in a 3,771 um² core, 203 cells | flow bench, CI |
 | Logic power estimate | 1.71 uW at the slow corner, with the tool's default switching activity | flow bench, CI |
 
@@ -98,6 +99,6 @@ The calibration yield is taken by the yield bench on the same 40 seeds at ss_col
 
 At power-up the channel needs its supply, the 1 uA reference and a running clock. rst_n may rise with the supply. From a 10 us supply ramp with rst_n rising with it, the bias, both common-mode loops and the held samples settle within 95 us (startup bench, CI), before the first trim decision. The input pins need not be at rest during calibration, because they are disconnected until cal_done rises (design review R4).
 
-When the clock stops, the logic stops in its state. In the operation bench at tt the clock was held low for 102 us from just after a falling edge. valid stayed low and the output sat at zero, in its Cf-reset state. After the clock returned, the first 2 samples were wrong by up to 519 mV. The samples after them, up to the reset pulse 200 us later, averaged 1.15 mV below the tone fitted before the stop, an offset that the next calibration removes. After a clock interruption, pulse rst_n to calibrate again.
+When the clock stops, the logic stops in its state. In the operation bench at tt (revision 3113f98, not rerun on this revision) the clock was held low for 102 us from just after a falling edge. valid stayed low and the output sat at zero, in its Cf-reset state. After the clock returned, the first 2 samples were wrong by up to 519 mV. The samples after them, up to the reset pulse 200 us later, averaged 1.15 mV below the tone fitted before the stop, an offset that the next calibration removes. After a clock interruption, pulse rst_n to calibrate again.
 
 A low pulse on rst_n while the channel runs resets the logic at once: in the same run a 20 us pulse dropped cal_done within 0.05 us, valid stayed low through the pulse, and the calibration ran again, raising cal_done 435 us after rst_n rose. The samples then followed the input tone within 0.26 mV of the fit taken before the pulse.

@@ -106,7 +106,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Short offset deck read too early.** The yield and mismatch runs now take the offset before trim from a deck whose logic requests come from sources (rapsic/logic_sources.py, checked against the logic's own trace in Icarus), started from an operating point with both CMFB phases high. Read at its third to fifth held samples it agreed with the channel deck on seed 33 (0.007 mV) but not on seed 7 (0.316 mV at ss_cold), because the third sample still carried 0.75 mV of the start's settling. It now reads the fifth to seventh samples, 152 us of simulation against the channel deck's 247 us, and agrees within 0.034 mV on seed 7 and 0.023 mV on seed 33 (plain ngspice runs of the deck with the sign-off header of the CI run of 8093f92).
 - **The extracted OTA slowed every channel bench.** Magic's netlist of the drawn OTA holds each finger and dummy as its own device, 100 in all, and the power bench at tt took 20 to 38% more CPU time than with the schematic OTA (side-by-side `signoff sim` runs on a loaded machine). scripts/merge_fingers.py merges parallel fingers with the same nets, model, width and length into one device with mult and m, as LVS merges them, and keeps every wiring capacitance. The power bench then reads 64.148 uW with either netlist and costs 5% over the schematic.
 - **A longer time step saves nothing.** The channel's time points come from the switch edges, so a maximum step of 0.5 or 1 us in place of 0.25 us cut the alias bench's CPU time by 1 and 5% at tt. The 1 us step moved the 48 kHz rejection from 53.19 to 51.47 dB. A step of 0.125 us (53.21 and 52.28 dB at 48 and 52 kHz) and xtrtol 1 (53.19 and 52.25 dB) agree with the bench's own settings within 0.03 dB, so the extracted array's departure from the formula at 48 kHz is not a simulation error.
-- **The CPU yardstick depends on the load.** The ratio of the power bench's rate to the yardstick's CPU time was 0.161 and 0.160 per second on a machine loaded with about 20 runs, and 0.206 with about 6. The yardstick is smaller than the channel and gains more from an idle cache. Counts in whole-channel ms are therefore good to about 25%, and `make cpu-rate` should run on the machine as CI finds it.
+- **The CPU yardstick depends on the load.** The ratio of the power bench's rate to the yardstick's CPU time was 0.161 and 0.160 per second on a machine loaded with about 20 runs, and 0.206 and 0.197 with three to six (revision 8093f92's power bench and the yardstick, timed one after the other). The yardstick is smaller than the channel and gains more from an idle cache. Counts in whole-channel ms are therefore good to about 25%, and `make cpu-rate` should run on the machine as CI finds it.
 - **The segment fault cost a 2 ms run.** The planted slip that started the last degeneration segment one node early was caught only by gain_tt, so every CI run repeated the alias bench at tt for it. Halving the degeneration string moves noise only to 174 uV and widening its segments tenfold to 195 uV, under the row, because the tails and sinks set the noise. The tail-degeneration fault moves the model's Gm from 1.54 to 1.77 uS at tt (blocks bench), so it now stands for the slip that moves the model, and the second circuit slip is the adjust sinks' degeneration typed as 75 um for 750 um, which reads 266.8 uV on the noise row.
 - **The THD and model benches paid for a search they do not judge.** Each ran the 440 us calibration before its tones. Both now take the logic's requests of a finished search at mid-code from sources (benches/common/requests_calibrated.inc, written by `make requests`) and start from the operating point with the reset released. At ff_hot the THD bench read -68.20 dBc against -68.22 dBc with the logic, in 568 against 763 s of CPU time, and the model bench's transistors read 23.449 dB at 40 kHz at tt, as after the search. Without XSPICE devices ngspice keeps trtol at 7, so the THD deck sets trtol to 1 itself.
 - **The trim weights took a 32-code sweep.** The model and yield benches need only the bit weights, the half unit and the offset at code 16, so they run eight codes (benches/dac_bits.sp, 140 us in place of 390 us). The weights agree with the sweep within 0.005 mV and the half unit within 0.0014 mV at tt (blocks bench). The mismatch record keeps the whole sweep for its DNL.
