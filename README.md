@@ -221,7 +221,7 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME then took CI2_WALL minutes of wall time and CI2_CPU CPU-minutes on eight cores, which is CI2_MS whole-channel ms. The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
+On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME then took 24.3 minutes of wall time and 178.2 CPU-minutes on eight cores, which is 34.4 whole-channel ms, over the 32 allowed. `make crossings` ran beside the first 13 minutes of that run at low priority, with the machine at up to 20 runs at once, which raised the CPU time of the alias, THD, calibrate and yield runs that were going then (the alias bench at tt took 534 s in a quieter run of the revision before, against 609 s here). The quiet run of the revision before, whose model and yield benches stopped at the transconductor probe that 6c1998a mends, took 146.9 CPU-minutes, and its missing parts took about 10 in the later run, which puts a quiet run near 157 CPU-minutes, 30 whole-channel ms. The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
 
 CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_watch.py, summed by scripts/ci_cost.py). Before is revision 8093f92, run on this machine while three other workers loaded it (12 to 16 runs at once, whole-channel ms at about 5.5 CPU-minutes each): its alias and THD runs were stopped by signoff's 30-minute time-out, so their figures are the CPU time up to that point. After is the CI run above.
 
