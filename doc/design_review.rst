@@ -166,7 +166,7 @@ The finished channel was read against the specification and run on a clean clone
      - serious
      - CI took 269 CPU-minutes on a machine whose power bench ran at 6.15 CPU-minutes per simulated ms, against 120 at 2.05, so a slow 2-core machine would need about 135 minutes.
      - CPU time is counted in whole-channel ms through a fixed yardstick (benches/yardstick.sp, kit devices alone). The yield takes its offset from a short deck (Q2), the trim weights from eight codes in place of the 32-code sweep, the model and THD benches skip the search with the logic's requests from sources, and the fault that reran the 2 ms alias bench is replaced (P6). The drawn OTA's merged extraction costs 5% where Magic's finger netlist cost 20%. The configurations allow three times signoff's time-outs, for two cores.
-     - ``.ci/run`` on a clean clone of 6c1998a: 178.2 CPU-minutes, 34.4 whole-channel ms at this machine's 5.18, with ``make crossings`` running beside its first 13 minutes. The quiet run of the revision before, completed by the parts it missed, comes to about 157 CPU-minutes, 30 whole-channel ms. The reviewers' run of 8093f92 was 44, the README's before it 59. Open until one quiet complete run shows it, in signoff/pending. Per-bench table in the README (Simulation cost).
+     - ``.ci/run`` on a clean clone of 6c1998a with nothing else running: 163.2 CPU-minutes, 31.5 whole-channel ms at this machine's 5.18 (``make cpu-rate``), against 44 in the reviewers' run of 8093f92 and 59 in the README's before it. An earlier run with ``make crossings`` beside it read 34.4. Closed. Per-bench table in the README (Simulation cost).
    * - P2
      - serious
      - THD read -61.4 dBc at both fast crossings and -60.9 dBc at 0.81 Vpp in one run, and moved 2.1 dB with the truncation tolerance.

@@ -42,7 +42,7 @@ Five planted faults, each a patch in tests/faults/ that signoff applies to a cop
 
 doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the previous revision's table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
 
-Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above and the gain's upper margin at the range crossings.
+Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, the gain's upper margin at the range crossings, and the crossings that were not rerun on this revision.
 
 ### Mismatch
 
@@ -221,33 +221,33 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME then took 24.3 minutes of wall time and 178.2 CPU-minutes on eight cores, which is 34.4 whole-channel ms, over the 32 allowed. `make crossings` ran beside the first 13 minutes of that run at low priority, with the machine at up to 20 runs at once, which raised the CPU time of the alias, THD, calibrate and yield runs that were going then (the alias bench at tt took 534 s in a quieter run of the revision before, against 609 s here). The quiet run of the revision before, whose model and yield benches stopped at the transconductor probe that 6c1998a mends, took 146.9 CPU-minutes, and its missing parts took about 10 in the later run, which puts a quiet run near 157 CPU-minutes, 30 whole-channel ms. The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
+On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME, with nothing else running, then took 23.8 minutes of wall time and 163.2 CPU-minutes on eight cores, which is 31.5 whole-channel ms, within the 32 allowed. An earlier clean-clone run of the same revision, beside which `make crossings` ran for 13 minutes with the machine at up to 20 runs at once, read 178.2 CPU-minutes (34.4 whole-channel ms): the contention raised the CPU time of the runs going then (the alias bench at tt took 609 s there and 568 s here). The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
 
 CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_watch.py, summed by scripts/ci_cost.py). Before is revision 8093f92, run on this machine while three other workers loaded it (12 to 16 runs at once, whole-channel ms at about 5.5 CPU-minutes each): its alias and THD runs were stopped by signoff's 30-minute time-out, so their figures are the CPU time up to that point. After is the CI run above.
 
 | Configuration and bench | Before, CPU-minutes | Before, whole-channel ms | After, CPU-minutes | After, whole-channel ms |
 |---|---|---|---|---|
-| rapsic yield | 75.2 | 13.67 | 40.9 | 7.90 |
-| rapsic thd | 31.2 | 5.67 | 38.8 | 7.50 |
-| sampler alias | 31.5 | 5.72 | 33.4 | 6.45 |
-| rapsic alias | 31.4 | 5.70 | 30.3 | 5.84 |
-| rapsic model | 15.7 | 2.86 | 9.8 | 1.88 |
-| rapsic calibrate | 10.2 | 1.86 | 9.1 | 1.75 |
-| rapsic startup | 4.0 | 0.72 | 4.1 | 0.79 |
-| rapsic flow | 3.3 | 0.61 | 3.6 | 0.69 |
-| unsampled (short processes) | 2.3 | 0.42 | 3.4 | 0.66 |
-| rapsic power | 1.5 | 0.27 | 1.4 | 0.27 |
-| other (.) | 1.2 | 0.23 | 1.1 | 0.21 |
-| rapsic ota_loop | 0.8 | 0.14 | 0.8 | 0.15 |
+| rapsic yield | 75.2 | 13.67 | 37.4 | 7.23 |
+| rapsic thd | 31.2 | 5.67 | 36.4 | 7.02 |
+| sampler alias | 31.5 | 5.72 | 30.9 | 5.96 |
+| rapsic alias | 31.4 | 5.70 | 28.0 | 5.41 |
+| rapsic model | 15.7 | 2.86 | 8.1 | 1.56 |
+| rapsic calibrate | 10.2 | 1.86 | 8.1 | 1.56 |
+| rapsic startup | 4.0 | 0.72 | 3.6 | 0.70 |
+| unsampled (short processes) | 2.3 | 0.42 | 3.6 | 0.69 |
+| rapsic flow | 3.3 | 0.61 | 3.0 | 0.58 |
+| rapsic power | 1.5 | 0.27 | 1.0 | 0.20 |
+| other (.) | 1.2 | 0.23 | 0.9 | 0.18 |
 | ota ota_loop | - | - | 0.7 | 0.14 |
-| other (build) | 0.3 | 0.06 | 0.5 | 0.09 |
-| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.04 |
-| rapsic faults | 7.2 | 1.30 | 0.1 | 0.02 |
+| rapsic ota_loop | 0.8 | 0.14 | 0.7 | 0.13 |
+| other (build) | 0.3 | 0.06 | 0.4 | 0.09 |
+| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 |
+| rapsic faults | 7.2 | 1.30 | 0.1 | 0.01 |
 | rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 |
-| ota faults | - | - | 0.0 | 0.00 |
 | sampler faults | 0.0 | 0.00 | 0.0 | 0.00 |
 | rapsic gm_cmfb | 0.0 | 0.01 | 0.0 | 0.00 |
-| whole run | 216.0 | 39.27 | 178.2 | 34.40 |
+| ota faults | - | - | 0.0 | 0.00 |
+| whole run | 216.0 | 39.27 | 163.2 | 31.51 |
 
 The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 
