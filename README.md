@@ -40,7 +40,7 @@ The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It 
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm from 1.54 to 1.77 uS at tt (noise row), the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the previous revision's table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
+doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
 
 Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, the gain's upper margin at the range crossings, and the crossings that were not rerun on this revision.
 
@@ -221,7 +221,7 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME, with nothing else running, then took 23.8 minutes of wall time and 163.2 CPU-minutes on eight cores, which is 31.5 whole-channel ms, within the 32 allowed. An earlier clean-clone run of the same revision, beside which `make crossings` ran for 13 minutes with the machine at up to 20 runs at once, read 178.2 CPU-minutes (34.4 whole-channel ms): the contention raised the CPU time of the runs going then (the alias bench at tt took 609 s there and 568 s here). The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
+On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME, with nothing else running, then took 21.9 minutes of wall time and 163.2 CPU-minutes on eight cores, which is 31.5 whole-channel ms, within the 32 allowed. An earlier clean-clone run of the same revision, beside which `make crossings` ran for 13 minutes with the machine at up to 20 runs at once, read 178.2 CPU-minutes (34.4 whole-channel ms): the contention raised the CPU time of the runs going then (the alias bench at tt took 609 s there and 568 s here). The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
 
 CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_watch.py, summed by scripts/ci_cost.py). Before is revision 8093f92, run on this machine while three other workers loaded it (12 to 16 runs at once, whole-channel ms at about 5.5 CPU-minutes each): its alias and THD runs were stopped by signoff's 30-minute time-out, so their figures are the CPU time up to that point. After is the CI run above.
 
