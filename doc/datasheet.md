@@ -73,7 +73,7 @@ The plot shows the behavioural model with its parameters from the block simulati
 | Trim step per code | 3.106 mV | 0.078 mV | 3.262 mV |
 | Half-LSB unit during the search | -1.575 mV | 0.056 mV | -1.682 mV |
 
-The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a short whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. DS_Every seed ends within 3.20 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0001 mV for the trim step, whose record comes from the whole sweep.
+The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a short whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. All 40 seeds calibrate to 8 mV or less within 64 clock cycles (44 in every case), and all 40 to 5 mV or less. The largest residual is 3.20 mV (CI).
 
 ![residual histogram](residual_histogram.png)
 
