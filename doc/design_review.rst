@@ -227,3 +227,68 @@ The finished channel was read against the specification and run on a clean clone
      - The drawn OTA's extraction leaves out well proximity and diffusion length (LOD), wire resistance (capacitance only), substrate coupling (vss is one node) and coupling to neighbouring blocks, and Magic gives a shared diffusion's whole area to one device.
      - The pair's fingers sit 2.4 to 4 um from their well edge and every matched row ends in dummies with its A and B fingers in equal positions (ABBAABBA and BAABBAAB for the pair, PPNNNNPP for the loads, crossed rows for the sinks), so both proximity effects are common to the two sides to first order. The area that Magic moves lands on dummies at zero bias. Left unmodelled.
      - ``signoff run signoff/ota.toml``: DRC and LVS pass, ota_pm on the extraction 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot in the CI run of 6c1998a. The outputs load vss with 29.3 and 21.9 fF, equal in total (54.7 and 54.3 fF).
+
+Review of the plan for the drawn blocks and the patch modes
+-----------------------------------------------------------
+
+One reviewer read the plan for drawing the transconductor, the comparator and the trim DAC, and for clock-loss detection and power-down, with the built channel and the sign-off tool's pages. M1 was confirmed in rapsic/channel_deck.py and benches/gm_cmfb.sp. Every finding is taken into the plan, and each stays open until the change that builds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - M1
+     - serious
+     - The command benches take every cell from the sign-off netlist (rapsic/channel_deck.py drops all eight cell includes), and gm_cmfb.sp does not include the bias cell. In a configuration that lists one block, ngspice stops on the undefined cells, so the residual and gm_cmfb_pm rows would fail at every corner.
+     - The command benches drop only the includes of the cells that the sign-off netlist defines and keep the rest as schematics. gm_cmfb.sp includes the bias cell. The calibrate bench's 0.1 mV guard against the mismatch record becomes a switch that only the channel configuration sets, because a one-block netlist draws its mismatch in another order.
+     - Open until the transconductor is drawn. Each new configuration runs once at tt before it lands.
+   * - M2
+     - serious
+     - A trip window of 20 to 60 us lets a detector that trips at 45 us miss a 30 us stop just after a falling edge (40 us between rising edges). The window in progress then carries four periods of charge and one sample reads 2.5 times its value with valid high.
+     - The clock monitor trips 15 to 35 us after the last rising edge at every corner and crossing, and never under 15 us with the clock running. The datasheet states that a gap shorter than the trip time is a clock outside its specification and is not flagged.
+     - Open until the clock monitor is built: a stop bench with gaps of 40 us, 110 us and 1 ms between rising edges.
+   * - M3
+     - serious
+     - cal_sar starts its search when rst_n rises, whatever the power-down pin does. Powering up with pd high, or an rst_n pulse in power-down, runs every decision on a switched-off comparator, so the code ends at 0 or 31 with cal_done high and the worst seed sits 23 or 73 mV off after wake.
+     - The reset release is held low while pd is high, so a search starts only after wake and waits its 11 samples.
+     - Open until power-down is built: benches with pd high through the supply ramp and with an rst_n pulse in power-down.
+   * - M4
+     - serious
+     - A clock loss during the search restarts the window sequence but not cal_sar, so the next decision can fall on the first read after the restart, the sample that P7 saw 0.4 V off. The search can then end 13.6 mV off with cal_done high.
+     - A clock loss before cal_done restarts the whole calibration (trim 10000 with the half unit on, then the 11 waiting samples). A loss after cal_done keeps the trim.
+     - Open until the clock monitor is built: the stop bench holds one stop inside the search.
+   * - M5
+     - serious
+     - The drawn blocks add about 3.1 whole-channel ms of calibrate runs and 1.2 to 2.4 of extraction load, and the stop and wake rows would pay the 447 us search once more at each corner, about 41 whole-channel ms in all against 32.
+     - The stops and the wake run after cal_done inside the calibrate bench's own run of the channel configuration, so the search is paid once a corner. The simulation cost is first cut to 26 whole-channel ms (N2), and each change carries its own line in the README's CPU table.
+     - Open until the modes are built. The cut to 26 is N2.
+   * - M6
+     - minor
+     - In power-down the bench's Iref still pushes 1 uA into iref, so a supply-current figure that counts it reads at least 1 uA against 100 nA. The logic's Liberty leakage differs 250 times between the flow's two corners.
+     - The power-down row is the vdd pin current with Iref stepped to zero by pd in the bench. The datasheet says that the system stops the reference in power-down. The logic's leakage is quoted beside the row from the fast Liberty at 100 C as a bound.
+     - Open until power-down is built.
+
+Review of the drawn OTA and the tracking VCMI
+---------------------------------------------
+
+The channel at revision 4d060c8 was run on a clean clone (CI green, 29.0 whole-channel ms at a ``make cpu-rate`` of 5.94) and at points of the specification's ranges that the sign-off corners and the four crossings leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - N3
+     - serious
+     - After a 100 us clock stop two samples read +402 and +408 mV off with valid high, as P7 found. An rst_n pulse later recalibrates within 1.5 mV.
+     - A clock monitor that drops valid, with the restart rules of M2 and M4.
+     - Open until the clock monitor is built. The datasheet asks for an rst_n pulse after a clock interruption.
