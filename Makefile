@@ -15,6 +15,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/array.mk
+include mk/response.mk
 
 # main job: the whole IP at tt with a 1 kHz and a 48 kHz tone
 main: setup rtl layout
