@@ -17,10 +17,10 @@ include mk/flow.mk
 include mk/array.mk
 include mk/response.mk
 
-# main job: the whole IP at tt with a 1 kHz and a 48 kHz tone
+# main job: the whole IP at tt, the spectrum of the thd run and the alias run's tones
 main: setup rtl layout
-	$(SIGNOFF) sim signoff/rapsic.toml alias --corner tt
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/rapsic.sim.alias/spec/alias/tt build/plots/spectrum_tt.png
+	$(SIGNOFF) sim signoff/rapsic.toml thd alias --corner tt -j 2 --out build/main
+	$(PYTHON) scripts/plot_spectrum.py build/main/spec/thd/tt build/main/spec/alias/tt build/plots/spectrum_tt.png
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

@@ -39,7 +39,9 @@ REFERENCE = 1e3
 TONE_START = SOURCED_WINDOW0 + 100e-6
 MODEL_TONE_START = WINDOW0 + 440e-6
 LAST_SAMPLE = 7e-6
-SOURCE_TOLERANCE = 1e-3
+# The record interpolates the source between time points up to 0.25 us apart, which reads a
+# 92 kHz tone 0.15% low, so the check of the pins allows 0.5%.
+SOURCE_TOLERANCE = 5e-3
 
 
 def revision():
@@ -65,8 +67,11 @@ def run_transistors(name, folder, vdd):
     deck = sourced_deck(f"Channel response, tone groups {name}", group_stimulus(groups, TONE_START), stop,
                         calibrating=False, trim=0b10000, half=0)
     run_deck(deck, folder, "response.sp", logic=False)
+    return analyse(groups, folder, vdd)
 
-    # fit each group's record and check what reached the pins
+
+def analyse(groups, folder, vdd):
+    """Each tone's gain from the held samples of a run, after a check of what reached the pins."""
     channel = Channel(folder / "channel.txt", vdd)
     instants, values = channel.held()
     sample_times = channel.sample_times[: instants.size]

@@ -60,6 +60,12 @@ def tone_amplitude(times, values, freq, harmonics=(), even_odd=False):
     return float(np.hypot(coefficients[1], coefficients[2]))
 
 
+def tone_fit(times, values, freq, even_odd=False):
+    """Offset and the tone's sine and cosine amplitudes, from the fit of tone_amplitude."""
+    coefficients = _tone_coefficients(times, values, freq, even_odd=even_odd)
+    return float(coefficients[0]), float(coefficients[1]), float(coefficients[2])
+
+
 def even_odd_gain(times, values, freq):
     """Difference between the gains of even and odd samples, relative to their mean.
 
@@ -157,3 +163,39 @@ def thd_db(values, sample_rate, fundamental, harmonics=9):
     if power == 0:
         raise ValueError("no harmonic bin is left to measure")
     return float(10 * np.log10(power / fundamental_amplitude**2))
+
+
+def whole_periods(count, sample_rate, freq):
+    """Whether `count` samples at sample_rate hold a whole number (at least one) of periods of freq."""
+    periods = freq * count / sample_rate
+    return round(periods) >= 1 and abs(periods - round(periods)) <= 1e-6
+
+
+def line_spectrum(values, sample_rate, fundamental):
+    """Peak amplitude of every DFT line of a record of whole periods, with a rectangular window.
+
+    The record must hold a whole number of periods of `fundamental`, so that the tone falls on
+    one line and reads its own level, and the largest line off DC must be the fundamental's;
+    any other record is refused. Returns the lines' frequencies and amplitudes, DC first.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 8 or not np.all(np.isfinite(values)):
+        raise ValueError("a line spectrum needs at least 8 finite samples in a 1-D record")
+    if not 0 < fundamental < sample_rate / 2:
+        raise ValueError(f"{fundamental:g} Hz is not between DC and the Nyquist frequency")
+    count = values.size
+    if not whole_periods(count, sample_rate, fundamental):
+        raise ValueError(f"{count} samples at {sample_rate:g} S/s do not hold whole periods of {fundamental:g} Hz")
+
+    # scale each line to a peak amplitude, DC and Nyquist to their own values
+    amplitudes = 2 * np.abs(np.fft.rfft(values)) / count
+    amplitudes[0] /= 2
+    if count % 2 == 0:
+        amplitudes[-1] /= 2
+    freqs = np.arange(amplitudes.size) * sample_rate / count
+
+    base = int(round(fundamental * count / sample_rate))
+    largest = int(np.argmax(amplitudes[1:])) + 1
+    if largest != base:
+        raise ValueError(f"the largest line is at {freqs[largest]:g} Hz, not at the fundamental {fundamental:g} Hz")
+    return freqs, amplitudes

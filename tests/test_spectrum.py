@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from rapsic.noise import window_weight
-from rapsic.spectrum import even_odd_gain, ideal_rejection_db, rejection_db, thd_db, tone_amplitude, tone_amplitudes
+from rapsic.spectrum import (even_odd_gain, ideal_rejection_db, line_spectrum, rejection_db, thd_db, tone_amplitude,
+                             tone_amplitudes, tone_fit, whole_periods)
 
 RATE = 50e3
 
@@ -180,3 +181,49 @@ def test_even_odd_gain_refuses_bad_input():
         even_odd_gain(uneven, values, 1e3)
     with pytest.raises(ValueError):
         even_odd_gain(times, np.where(times > 1.2e-3, np.nan, values), 1e3)
+
+
+def test_line_spectrum_reads_a_whole_period_at_its_own_level():
+    times = sample_times(0, 50)
+    values = 0.003 + 0.4 * np.sin(2 * np.pi * 1e3 * times + 0.7) + 0.4 * 10 ** (-67 / 20) * np.sin(2 * np.pi * 3e3 * times)
+    freqs, amplitudes = line_spectrum(values, RATE, 1e3)
+    assert freqs[1] == pytest.approx(1e3) and freqs[-1] == pytest.approx(25e3)
+    assert 20 * np.log10(amplitudes[1] / 0.4) == pytest.approx(0.0, abs=0.01)
+    assert 20 * np.log10(amplitudes[3] / 0.4) == pytest.approx(-67.0, abs=0.01)
+    assert amplitudes[0] == pytest.approx(0.003)
+    half = line_spectrum(values / 2, RATE, 1e3)[1]
+    assert 20 * np.log10(half[1] / amplitudes[1]) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_line_spectrum_scales_the_nyquist_line():
+    times = sample_times(0, 50)
+    values = np.sin(2 * np.pi * 1e3 * times) + 1e-3 * np.cos(2 * np.pi * 25e3 * times)
+    assert line_spectrum(values, RATE, 1e3)[1][-1] == pytest.approx(1e-3)
+
+
+def test_line_spectrum_refuses_a_tone_off_its_line():
+    times = sample_times(0, 50)
+    tone = 0.4 * np.sin(2 * np.pi * 1e3 * times)
+    with pytest.raises(ValueError, match="largest line"):
+        line_spectrum(tone, RATE, 2e3)
+    with pytest.raises(ValueError, match="whole periods"):
+        line_spectrum(tone[:45], RATE, 1e3)
+    assert whole_periods(25, RATE, 2e3) and not whole_periods(22, RATE, 2e3)
+
+
+def test_line_spectrum_refuses_garbled_records():
+    times = sample_times(0, 50)
+    tone = np.sin(2 * np.pi * 1e3 * times)
+    bad = tone.copy()
+    bad[7] = np.inf
+    for values in (bad, tone.reshape(5, 10), tone[:4]):
+        with pytest.raises(ValueError):
+            line_spectrum(values, RATE, 1e3)
+    with pytest.raises(ValueError):
+        line_spectrum(tone, RATE, 25e3)
+
+
+def test_tone_fit_gives_the_phase_terms():
+    times = sample_times(0, 25)
+    values = 0.01 + 0.3 * np.sin(2 * np.pi * 2e3 * times) - 0.4 * np.cos(2 * np.pi * 2e3 * times)
+    assert tone_fit(times, values, 2e3) == pytest.approx((0.01, 0.3, -0.4))

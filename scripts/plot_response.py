@@ -1,0 +1,122 @@
+"""Swept response of the transistors against the formula and the model"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rapsic.noise import window_weight  # noqa: E402
+from rapsic.response import response_db  # noqa: E402
+
+REFERENCE = 1e3
+BAND = (48e3, 52e3)
+
+
+def read_run(folder):
+    """Source, revision and gains by frequency of one response run."""
+    path = Path(folder) / "response.json"
+    if not path.exists():
+        raise SystemExit(f"missing {path}")
+    try:
+        record = json.loads(path.read_text())
+        gains = {float(freq): float(gain) for freq, gain in record["gains"].items()}
+        source, revision = record["source"], record["revision"]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SystemExit(f"{path} is garbled: {error}")
+    if source not in ("transistors", "model") or not gains:
+        raise SystemExit(f"{path} holds no gains of the transistors or the model")
+    if not all(math.isfinite(gain) and gain > 0 for gain in gains.values()):
+        raise SystemExit(f"{path} holds a gain that is not a positive number")
+    return source, revision, gains
+
+
+def collect(folders):
+    """Transistor and model gains from the run folders, each frequency once a source."""
+    gains = {"transistors": {}, "model": {}}
+    revisions = set()
+    for folder in folders:
+        source, revision, found = read_run(folder)
+        repeated = set(found) & set(gains[source])
+        if repeated:
+            raise SystemExit(f"{folder} repeats {sorted(repeated)} Hz of the {source}")
+        gains[source].update(found)
+        revisions.add(revision)
+    if not gains["transistors"] or not gains["model"]:
+        raise SystemExit("give the transistor runs and the model run")
+    missing = set(gains["transistors"]) - set(gains["model"])
+    if missing:
+        raise SystemExit(f"the model has no gain at {sorted(missing)} Hz")
+    if len(revisions) != 1:
+        raise SystemExit(f"the runs come from different revisions: {sorted(revisions)}")
+    return gains, revisions.pop()
+
+
+def formula_db(freqs):
+    return 20 * np.log10(np.abs(window_weight(freqs)) / abs(window_weight(REFERENCE)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="response run folders: the transistor runs and the model run")
+    parser.add_argument("png")
+    parser.add_argument("--command", default="make response", help="command that made the runs, for the caption")
+    args = parser.parse_args()
+
+    gains, revision = collect(args.runs)
+    transistors = response_db(gains["transistors"], REFERENCE)
+    model = response_db(gains["model"], REFERENCE)
+    tones = np.array(sorted(freq for freq in transistors if freq != REFERENCE))
+    measured = np.array([transistors[freq] for freq in tones])
+    modelled = np.array([model[freq] for freq in tones])
+    ideal = formula_db(tones)
+
+    # response against 1 kHz
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.2), dpi=90, sharex=True,
+                                         gridspec_kw={"height_ratios": (2.2, 1)})
+    fine = np.linspace(0.2e3, 100e3, 2000)
+    for axis in (top, bottom):
+        axis.axvspan(BAND[0] / 1e3, BAND[1] / 1e3, color="C3", alpha=0.12, linewidth=0)
+        axis.grid(alpha=0.3)
+    top.plot(fine / 1e3, np.maximum(formula_db(fine), -120), color="0.55", linewidth=1,
+             label="sinc(f·10 us)·cos²(π·f·10 us)")
+    top.plot(tones / 1e3, measured, "o", color="C0", markersize=4, label="transistors, tt")
+    top.plot(tones / 1e3, modelled, "x", color="C1", markersize=5, label="model, tt block parameters")
+    top.text(50, -5, "48 to 52 kHz", ha="center", fontsize=7, color="C3")
+    top.set(ylabel="dB against 1 kHz", ylim=(-85, 5), xlim=(0, 100))
+    top.legend(fontsize=7, loc="lower left")
+
+    # differences
+    bottom.plot(tones / 1e3, measured - ideal, "o", color="C0", markersize=4, label="transistors less formula")
+    bottom.plot(tones / 1e3, modelled - measured, "x", color="C1", markersize=5, label="model less transistors")
+    bottom.axhline(0, color="0.55", linewidth=0.8)
+    bottom.set(xlabel="input frequency (kHz)", ylabel="difference (dB)")
+    bottom.legend(fontsize=7, loc="upper left")
+
+    # name the runs in the figure and in the file
+    source = f"{args.command}, revision {revision}"
+    figure.text(0.005, 0.005, f"Made by scripts/plot_response.py from {source}", fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    Path(args.png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.png, metadata={"Title": "Rapsic swept response", "Source": source,
+                                       "Description": "Generated by scripts/plot_response.py from " + ", ".join(args.runs)})
+
+    # print the figures
+    print(f"{'tone kHz':>9}{'transistors dB':>16}{'formula dB':>12}{'model dB':>10}{'tr-formula':>12}{'model-tr':>10}")
+    for freq, value, expected, other in zip(tones, measured, ideal, modelled):
+        print(f"{freq / 1e3:9g}{value:16.2f}{expected:12.2f}{other:10.2f}{value - expected:12.2f}{other - value:10.2f}")
+    print(f"gain at 1 kHz: transistors {gains['transistors'][REFERENCE]:.4f}, model {gains['model'][REFERENCE]:.4f}")
+    print(f"wrote {args.png}")
+
+
+if __name__ == "__main__":
+    main()
