@@ -3,7 +3,6 @@
 import argparse
 import importlib.util
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,7 +39,7 @@ def run_command(folder):
     """The command that made a run folder, from where signoff put it."""
     parts = Path(folder).resolve().parts
     if len(parts) < 3 or parts[-3] != "spec":
-        raise ValueError(f"{folder} is not a signoff run folder (…/spec/BENCH/CORNER)")
+        raise ValueError(f"{folder} is not a signoff run folder (ending in spec/BENCH/CORNER)")
     bench, corner = parts[-2], parts[-1]
     if "signoff" in parts and parts[parts.index("signoff") + 1] == "rapsic" and parts[parts.index("signoff") - 1] == "build":
         return f"signoff run signoff/rapsic.toml ({bench} at {corner})"

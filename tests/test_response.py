@@ -178,3 +178,12 @@ def test_thd_record_of_a_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "channel.txt").write_text("0 0.9 0 0.9\n1e-6 garbled\n")
     with pytest.raises(ValueError):
         plot_spectrum.thd_record(tmp_path, VDD)
+
+
+def test_run_folders_name_their_command(tmp_path):
+    ci = tmp_path / "build/signoff/rapsic/spec/thd/tt"
+    single = tmp_path / "build/main/spec/alias/ss_cold"
+    assert plot_spectrum.run_command(ci) == "signoff run signoff/rapsic.toml (thd at tt)"
+    assert plot_spectrum.run_command(single) == "signoff sim signoff/rapsic.toml alias --corner ss_cold"
+    with pytest.raises(ValueError):
+        plot_spectrum.run_command(tmp_path / "build/main")

@@ -40,7 +40,11 @@ The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It 
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm from 1.54 to 1.77 uS at tt (noise row), the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/spectrum_tt.png, made by scripts/plot_spectrum.py from the alias run at tt of the table, shows the held output's spectrum in each tone interval and the measured response against the ideal sinc(f·10 us)·cos²(pi·f·10 us). doc/datasheet.md gives the channel to an integrator.
+doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision 47e46ed: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone.
+
+doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt, `signoff sim signoff/rapsic.toml thd --corner tt` and `signoff sim signoff/rapsic.toml alias --corner tt` on revision cf9570e, whose figures equal the table's tt column. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads 0.00 dB of its 0.4 V peak, HD3 -67.0 dB, the tone's even/odd image at 24 kHz -85.7 dB, and every other line lies near -120 dB. The alias run's 48 and 52 kHz tones read 52.42 and 52.69 dB under its 1 kHz reference. Their intervals hold exactly one period of the 2 kHz alias, but the first held sample of each still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
+
+doc/datasheet.md gives the channel to an integrator.
 
 Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, the gain's upper margin at the range crossings, and the crossings that were not rerun on this revision.
 
@@ -111,7 +115,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 Two commands do all the set-up on a fresh machine of this kind (with ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT` and the `signoff` command installed):
 
 ```
-make        # the whole IP at tt with 1, 48 and 52 kHz tones: prints gain and rejection, writes build/plots/spectrum_tt.png
+make        # the thd and alias benches at tt: prints THD, gain and rejection, writes build/plots/spectrum_tt.png
 make test   # installs the Python packages, runs the tests, draws the sampler and the OTA, then `signoff run` on the three configurations in signoff/, side by side
 ```
 
@@ -136,6 +140,7 @@ Longer runs are make targets, outside CI.
 | `make model` | compiles the model's runner into build/model/ |
 | `make logic`, `make reset` | the logic's calibration testbench and reset test in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow into build/flow/, with its violations, slack, area and power |
+| `make response` | benches/response.py at tt: 17 tones from 2 to 92 kHz in four groups on the transistors (two runs from a sourced start, side by side) and every tone on the model with its parameters from the block simulations; writes doc/response_tt.png |
 | `make datasheet-plots` | doc/model_response.png and doc/residual_histogram.png from the model and yield runs of the last `signoff run` |
 | `make cpu-rate` | the CPU time of the yardstick deck and of a whole-channel transient per simulated ms, and revision 8093f92's whole-channel rate on this machine |
 | `make ci-cost` | `make test` with every process's CPU time sampled, by run folder, into build/ci_cost.tsv; `python3 scripts/ci_cost.py build/ci_cost.tsv --rate R` makes the table below |

@@ -58,9 +58,41 @@ The residual offset is taken on mismatch seed 38, the seed with the largest unca
 
 ## Response
 
+![response at tt](response_tt.png)
+
+The plot gives the response at tt in dB against 1 kHz, from `make response` on revision 47e46ed. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
+
+| Input tone | Transistors | Formula | Model |
+|---|---|---|---|
+| 2 kHz | -0.03 dB | -0.03 dB | -0.03 dB |
+| 5 kHz | -0.26 dB | -0.24 dB | -0.25 dB |
+| 11 kHz | -1.28 dB | -1.22 dB | -1.25 dB |
+| 16 kHz | -2.74 dB | -2.65 dB | -2.72 dB |
+| 23 kHz | -5.89 dB | -5.75 dB | -5.88 dB |
+| 29 kHz | -9.93 dB | -9.73 dB | -9.91 dB |
+| 36 kHz | -17.06 dB | -16.76 dB | -16.99 dB |
+| 38 kHz | -19.83 dB | -19.52 dB | -19.76 dB |
+| 40 kHz | -23.15 dB | -22.81 dB | -23.06 dB |
+| 44 kHz | -32.44 dB | -32.05 dB | -32.32 dB |
+| 48 kHz | -52.39 dB | -51.66 dB | -51.94 dB |
+| 52 kHz | -52.70 dB | -52.35 dB | -52.63 dB |
+| 60 kHz | -26.59 dB | -26.33 dB | -26.59 dB |
+| 68 kHz | -19.13 dB | -18.89 dB | -19.09 dB |
+| 70 kHz | -18.11 dB | -17.91 dB | -18.09 dB |
+| 82 kHz | -16.69 dB | -16.57 dB | -16.65 dB |
+| 92 kHz | -21.93 dB | -21.85 dB | -21.87 dB |
+
+From 2 to 44 kHz the transistors lie under the formula by 0.004 to 0.39 dB, and from 60 to 92 kHz by 0.26 to 0.08 dB. The model follows the transistors within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. Near the null the response is most sensitive to charge outside the 1, 2, 1 weighting. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring is not. The 48 and 52 kHz tones agree with the alias bench, which reads 52.42 and 52.69 dB with the logic's own calibration (CI at tt).
+
 ![model response](model_response.png)
 
-The plot shows the behavioural model with its parameters from the block simulations of the CI run at tt, against the ideal response. The model's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.11 dB at every corner. The transistors attenuate 40 kHz 23.15 dB | 23.11 dB | 23.21 dB |TT dB below 1 kHz at tt, where the ideal response gives 22.81 dB, and reject 48 and 52 kHz by 52.34 dB at least. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring, about 0.3 dB at 48 and 52 kHz and under 0.02 dB at 40 kHz, is not.
+This plot shows the model alone with its parameters from the block simulations of the CI run at tt, against the formula. The model bench's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.11 dB at every corner. The transistors attenuate 40 kHz by 23.15 dB at tt in that bench, where the formula gives 22.81 dB.
+
+## Output spectrum
+
+![output spectrum at tt](spectrum_tt.png)
+
+The spectrum on the left is the held output of the thd bench at tt, 1 kHz at 0.8 Vpp, over one whole period of 50 samples with a rectangular window. The tone reads 0.00 dB of its 0.4 V peak and its third harmonic -67.0 dB. Its image at 24 kHz (-85.7 dB) comes from the small difference between the gains of even and odd samples, and every other line lies near -120 dB. The right side shows the held samples of the alias bench's 48 and 52 kHz intervals at tt with their fitted 2 kHz alias, 52.42 and 52.69 dB under the 1 kHz reference. The first samples of each interval (hollow) still carry the end of the previous interval and are left out of the fit. Both runs are `signoff sim` runs at tt on revision cf9570e, whose figures are those of CI.
 
 ## Mismatch and calibration
 

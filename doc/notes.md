@@ -85,6 +85,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Rejection at 48 kHz read 1.6 dB above the formula.** With a 400 us reference the 1 kHz tone stopped 0.4 of a period in, so the input stepped by 59 mV where the 48 kHz interval began. The held samples then carried a tail of about 1 mV that decayed over some 200 us (0.4% of the 0.26 V output step), and the fit over the 300 us interval read part of it as the 2 kHz alias: 53.23 dB against the formula's 51.66 dB, while 52 kHz stayed within 0.1 dB (alias bench at tt). Ending the reference at a zero crossing did not change it (53.19 dB), so the tail was not the cause. The 300 us alias interval held only 0.6 of a period of the 2 kHz alias, and the fit could not tell the alias from the slow trend of the offset: its amplitude moved by 10% with the terms of the fit. Each alias tone now gets one whole period of its alias (500 us), and the reference half a period ending at a zero crossing.
   With whole periods the figures stayed (53.19 and 52.25 dB at tt), so the difference is the extracted array's own. A scratch run of the alias bench at tt without the 42 fF that couple the transconductor outputs (gp, gn) to the summing nodes, the Cf output plates and the outputs read 56.64 and 54.85 dB: that coupling adds a term outside the window weighting, which moves 48 and 52 kHz by 3.4 and 2.6 dB in different directions from the rest of the response. Every such figure stays above the 40 dB stretch row. The bisection that followed found the cause in the drawing (see Sampler layout, stub couplings).
+- **The spectrum plot read 1 kHz 8 dB low.** It took each tone interval of the alias run, 25 held samples or half a period of 1 kHz, under a Hann window zero-padded to 1024 points, so the tone read -8 dB of its 0.4 V peak and spread across the band. The spectrum now comes from the thd run's 50 held samples, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads -0.004 dB and HD3 -67.00 dB, as the thd bench reads, and the other lines lie near -120 dB (thd run at tt on revision cf9570e).
+- **The alias intervals hold no clean whole period.** Each is 500 us, exactly one period of the 2 kHz alias, but its first held sample still carries the previous interval's last windows: 82.6 mV at 48 kHz and -5.9 mV at 52 kHz against an alias of about 0.97 mV, and 1.1 mV more in the second sample at 48 kHz (alias run at tt on revision cf9570e). The plot fits the alias over the 22 samples after the bench's guard and draws the guard samples apart. The response runs give 48 and 52 kHz whole periods in their own intervals and read 52.39 and 52.70 dB, against the alias bench's 52.42 and 52.69 dB.
+- **Response bench refused 92 kHz at the pins.** The bench checks each tone's amplitude at the pins from the run's record, which interpolates between time points up to 0.25 us apart and read the 92 kHz tone 0.15% low. The check allows 0.5%.
 - **THD bench refused its own run at a crossing.** It chose the input amplitude from VDD, but the gain follows the resistor and capacitor corners, so fast and hot at 1.62 V drove about 1.15 Vpp. After calibration the bench now puts a plus and minus 80 mV probe on the input, reads the held gain from two samples of each sign (which cancels the residual offset), and sets the tone for 0.8 Vpp in the same run (`stop when`, `alter`, `resume`). It reaches 0.798 to 0.801 Vpp at every corner and crossing.
 - **ota_loop voided at some corners.** Its common-mode step transient starts from an operating point in which the CMFB node has no DC path, and a few netlists failed at the first time point ("timestep too small" at trimp). A nodeset on the CMFB node now guides that first point and leaves the solution alone.
 
