@@ -21,8 +21,9 @@ from rapsic.spectrum import tone_amplitudes  # noqa: E402
 # Within a group every alias fits whole periods into the record and stays clear of the others'
 # aliases, even/odd images and second and third harmonics, which keeps 1, 2, 48 and 52 kHz (the
 # last three all alias to 2 kHz) in separate groups. Each group's amplitudes add up to at most
-# 0.1 V, the full-scale input peak, and the weakest tones get the largest share. From the THD run's
-# HD3 at full scale, no intermodulation product moves a tone by more than about 0.02 dB.
+# 0.1 V, the full-scale input peak, and the weakest tones get the largest share. A third-order term
+# fitted to the thd run's HD3 at full scale puts every intermodulation product that lands on a tone
+# at 0.02 dB of that tone or less, the largest at 44 kHz.
 RUNS = {
     "low": [
         ([(1e3, 0.01), (5e3, 0.012), (11e3, 0.012), (16e3, 0.012), (23e3, 0.012), (29e3, 0.012), (44e3, 0.03)], 1e-3),
