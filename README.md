@@ -40,7 +40,7 @@ The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It 
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm from 1.54 to 1.77 uS at tt (noise row), the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision 47e46ed: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone.
+doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision f25ebfb: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10.1 minutes of wall time on this machine beside other workers' runs.
 
 doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt, `signoff sim signoff/rapsic.toml thd --corner tt` and `signoff sim signoff/rapsic.toml alias --corner tt` on revision cf9570e, whose figures equal the table's tt column. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads 0.00 dB of its 0.4 V peak, HD3 -67.0 dB, the tone's even/odd image at 24 kHz -85.7 dB, and every other line lies near -120 dB. The alias run's 48 and 52 kHz tones read 52.42 and 52.69 dB under its 1 kHz reference. Their intervals hold exactly one period of the 2 kHz alias, but the first held sample of each still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
 

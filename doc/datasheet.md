@@ -60,7 +60,7 @@ The residual offset is taken on mismatch seed 38, the seed with the largest unca
 
 ![response at tt](response_tt.png)
 
-The plot gives the response at tt in dB against 1 kHz, from `make response` on revision 47e46ed. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
+The plot gives the response at tt in dB against 1 kHz, from `make response` on revision f25ebfb. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
 
 | Input tone | Transistors | Formula | Model |
 |---|---|---|---|
