@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all main test setup pytest signoff pending mismatch offset-agreement review strobe-shift operation datasheet-plots cpu-rate ci-cost requests clean
+.PHONY: all main test setup pytest signoff pending mismatch offset-agreement review strobe-shift operation datasheet-plots cpu-rate ci-cost profile requests clean
 
 all: main
 
@@ -77,6 +77,11 @@ datasheet-plots: model
 # CPU time of a full-channel transient per simulated ms, against the fixed yardstick deck
 cpu-rate: rtl layout
 	$(PYTHON) scripts/cpu_rate.py
+
+# time points, Newton iterations and CPU split of 200 us of the channel at tt, with the logic and from sources
+profile: rtl layout
+	$(SIGNOFF) sim signoff/rapsic.toml profile profile_sourced --corner tt --out build/profile
+	@for bench in profile profile_sourced; do echo "== $$bench"; cat build/profile/spec/$$bench/tt/post.log; done
 
 # the logic's requests of a calibrated channel, for decks that skip the search (committed)
 requests:
