@@ -115,11 +115,11 @@ def held_mean(channel, starts):
 SOURCED_WINDOW0 = 12e-6
 OFFSET_WINDOW0 = SOURCED_WINDOW0
 # Held samples read for the offset, and the end of the run
-# From an operating point with both CMFB phases high the fifth to seventh held samples agree with
-# the channel deck's waiting samples within about 0.03 mV. The third still carried 0.75 mV of the
-# start's settling on seed 7 at ss_cold.
-OFFSET_SAMPLES = (95e-6, 115e-6, 135e-6)
-OFFSET_STOP = SOURCED_WINDOW0 + 140e-6
+# From an operating point with both CMFB phases high the fourth to sixth held samples agree with
+# the channel deck's waiting samples within 0.03 mV on seeds 38 and 7 at ss_cold. The third still
+# carried 0.75 mV of the start's settling on seed 7, the fourth 0.05 mV on seed 38.
+OFFSET_SAMPLES = (75e-6, 95e-6, 115e-6)
+OFFSET_STOP = SOURCED_WINDOW0 + 120e-6
 SOURCED_CLOCK_DELAY = 2e-6
 CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 0}
 
@@ -128,8 +128,14 @@ CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 
 # which would otherwise float.
 CMFB_START = "* Start with both CMFB phases high\n.ic {}\n"
 
+# Solve the offset deck with KLU
+# With the input at rest KLU takes the same time steps as Sparse, reads the same offset and saves a
+# fifth of the CPU time. It is slower than Sparse once tones drive the input, and it stops at the
+# first nanosecond in the co-simulated decks (doc/notes.md, simulation time).
+KLU = "* Solve with KLU\n.options klu\n"
 
-def sourced_deck(title, stimulus, stop, seed=None, **state):
+
+def sourced_deck(title, stimulus, stop, seed=None, klu=False, **state):
     """The channel with the logic's requests from sources; state as for logic_sources.schedule.
 
     Every device line of the channel testbench stays in its order, so a seed draws the same
@@ -148,6 +154,8 @@ def sourced_deck(title, stimulus, stop, seed=None, **state):
     channel = channel_core() + "\n* logic requests from sources\n" + sources(events)
 
     initial = CMFB_START.format(" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()))
+    if klu:
+        initial += KLU
     body = BODY.format(
         clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", reset="{vdd}", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",
         stimulus=stimulus, core=core, channel=channel, initial=initial, stop=f"{stop * 1e6:.1f}u",
@@ -157,6 +165,6 @@ def sourced_deck(title, stimulus, stop, seed=None, **state):
     return title + "\n" + header + netlist + body
 
 
-def offset_deck(title, stop, seed=None, stimulus="0"):
+def offset_deck(title, stop, seed=None):
     """The channel waiting to calibrate: trim 10000 with the half unit on, input shorted."""
-    return sourced_deck(title, stimulus, stop, seed)
+    return sourced_deck(title, "0", stop, seed, klu=True)

@@ -99,6 +99,8 @@ def test_offset_deck_keeps_every_device_line_in_order(tmp_path, monkeypatch):
     assert device_lines(full) == device_lines(short)
     assert ".option seed=3" in short and ".param MC_MM_SWITCH=1" in short
     assert "d_cosim" in full and "d_cosim" not in short
+    assert ".options klu" in short and ".options klu" not in full
+    assert ".options klu" not in channel_deck.sourced_deck("tones", "0.1*sin(2*pi*1e3*time)", 60e-6, calibrating=False)
     assert ".ic v(xcore.cm1)=1.8000 v(xcore.cm1_b)=0.0000 v(xcore.cm2)=1.8000 v(xcore.cm2_b)=0.0000" in short
 
 
