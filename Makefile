@@ -85,7 +85,7 @@ profile: rtl layout
 
 # the logic's requests of a calibrated channel, for decks that skip the search (committed)
 requests:
-	$(PYTHON) scripts/requests.py --stop 1.4e-3
+	$(PYTHON) scripts/requests.py --stop 1.7e-3
 
 # CPU time of `make test` by configuration and bench, sampled from its processes
 ci-cost:

@@ -14,6 +14,8 @@ from rapsic.spectrum import even_odd_gain, ideal_rejection_db, rejection_db, ton
 REFERENCE = ALIAS_INTERVALS["1"]
 AMPLITUDE = 0.1
 TONES = (("1", 1e3), ("48", 48e3), ("52", 52e3))
+# reference start after window 0 in benches/alias_sourced.sp, which skips the search
+SOURCED_REFERENCE_START = 100e-6
 
 
 def stimulus():
@@ -25,12 +27,16 @@ def stimulus():
     return expression
 
 
-def analyse(folder, vdd):
+def analyse(folder, vdd, sourced=False):
     print("reading the held samples", flush=True)
     channel = Channel(folder / "channel.txt", vdd)
-    if channel.cal_done is None:
-        raise SystemExit("cal_done never rose")
     start = channel.window0
+
+    # move the intervals to the sourced deck's tones, whose cal_done is high from the start
+    if sourced:
+        start += SOURCED_REFERENCE_START - REFERENCE[0]
+    elif channel.cal_done is None:
+        raise SystemExit("cal_done never rose")
 
     # reference tone at 1 kHz
     times, values = channel.between(start + REFERENCE[0], start + REFERENCE[1])
@@ -59,16 +65,20 @@ def analyse(folder, vdd):
         formula = ideal_rejection_db(float(name) * 1e3)
         print(f"formula_{name}_db = {formula:.2f}")
         print(f"rejection_{name}_minus_formula_db = {rejections[name] - formula:.2f}")
-    print(f"cal_done_us = {(channel.cal_done - start) * 1e6:.1f}")
+    if not sourced:
+        print(f"cal_done_us = {(channel.cal_done - start) * 1e6:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", action="store_true", help="build and run the deck from the sign-off header and netlist")
     parser.add_argument("--seed", type=int, help="with --run, switch the kit's mismatch on with this seed")
+    parser.add_argument("--sourced", action="store_true", help="read the run of benches/alias_sourced.sp")
     args = parser.parse_args()
     if args.seed is not None and not args.run:
         parser.error("--seed needs --run")
+    if args.sourced and args.run:
+        parser.error("--sourced reads a deck bench's run, --run makes its own")
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -79,7 +89,7 @@ def main():
         label = "nominal" if args.seed is None else f"mismatch seed {args.seed}"
         print(f"alias deck, {label}", flush=True)
         run_deck(channel_deck(f"Alias rejection and gain of the whole channel, {label}", stimulus(), stop, args.seed), folder, "alias.sp")
-    analyse(folder, vdd)
+    analyse(folder, vdd, args.sourced)
 
 
 if __name__ == "__main__":

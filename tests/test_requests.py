@@ -11,7 +11,7 @@ spec.loader.exec_module(requests_script)
 
 def test_committed_include_is_the_generators_output():
     committed = (ROOT / "benches/common/requests_calibrated.inc").read_text()
-    assert committed == requests_script.include_text(1.4e-3, 0b10000, "scripts/requests.py (make requests)")
+    assert committed == requests_script.include_text(1.7e-3, 0b10000, "scripts/requests.py (make requests)")
 
 
 def test_include_holds_every_request_and_the_cmfb_start():
