@@ -32,7 +32,7 @@ The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a 
 | Unknown logic outputs after reset | none | 0 | | | reset |
 | Logic flow: route violations, setup and hold slack | none, at least 0 ns | 0, 2997 ns, 0.159 ns | | | flow |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.40, 52.36 and 52.64 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. The OTA's configuration judges the OTA's phase margin on its extraction: 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.76 and 0.34 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.026% at ss_cold, 0.037% at ff_hot). At this level the figure follows the time step: the same netlist read 0.025% with xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.40, 52.36 and 52.64 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its alias bench now skips the search and starts from the logic's requests of a finished search, which read 52.39, 52.29 and 52.60 dB at tt, ss_cold and ff_hot on this revision (`signoff sim`, doc/notes.md, Simulation time). The OTA's configuration judges the OTA's phase margin on its extraction: 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.76 and 0.34 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.026% at ss_cold, 0.037% at ff_hot). At this level the figure follows the time step: the same netlist read 0.025% with xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
 
 The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (128.8 uV, 215.3 uV with the figure; the figure itself is 167.7 uV from the transconductor and 40.8 uV from the OTA). Seed 38 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 24.59 mV (tests/cases/worst_seed.toml, from `make mismatch` on this revision).
 
@@ -56,7 +56,7 @@ Rows and figures that are not met stand in [signoff/pending](signoff/pending), w
 | Largest DNL (dac_step) | 0.14 LSB | 0.08 LSB | 0.40 LSB |
 | Half-LSB unit, on during the search (dac_step) | -1.575 mV | 0.056 mV | -1.682 mV |
 
-The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high and reads its fifth to seventh held samples, 152 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: 24.5875 against 24.5850 mV on seed 38 and 6.9024 against 6.9229 mV on seed 7, 0.021 mV apart at most, on this revision.
+The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high, solves with KLU and reads its fourth to sixth held samples, 132 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: 24.5697 against 24.5850 mV on seed 38 and 6.8941 against 6.9229 mV on seed 7, 0.029 mV apart at most, on this revision. The mismatch record and the table above still come from the fifth to seventh samples (24.5875 and 6.9024 mV on those seeds), read before the deck was shortened.
 
 The bit weights spread 3.9% (bit 0) to 2.5% (bit 4), and about 2.5% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. The common part now takes up all of bit 4's spread, where the previous record left bit 4 0.62% of its own.
 
@@ -139,7 +139,8 @@ Longer runs are make targets, outside CI.
 | `make datasheet-plots` | doc/model_response.png and doc/residual_histogram.png from the model and yield runs of the last `signoff run` |
 | `make cpu-rate` | the CPU time of the yardstick deck and of a whole-channel transient per simulated ms, and revision 8093f92's whole-channel rate on this machine |
 | `make ci-cost` | `make test` with every process's CPU time sampled, by run folder, into build/ci_cost.tsv; `python3 scripts/ci_cost.py build/ci_cost.tsv --rate R` makes the table below |
-| `make requests` | benches/common/requests_calibrated.inc, the logic's requests of a calibrated channel for the THD bench |
+| `make profile` | 200 us of the channel at tt, with the logic (the alias deck from window 0) and from the requests of a finished search: time points, rejected points, Newton iterations a point, the CPU split and CPU time per simulated ms |
+| `make requests` | benches/common/requests_calibrated.inc, the logic's requests of a calibrated channel for the THD bench and the sampler's alias bench |
 
 ## Pins
 
@@ -249,6 +250,18 @@ CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_
 | ota faults | - | - | 0.0 | 0.00 |
 | whole run | 216.0 | 39.27 | 163.2 | 31.51 |
 
+`make profile` runs 200 us of the channel at tt from window 0 with ngspice's `rusage all` read at both ends. The profile bench is the alias deck with the logic in Icarus, the profile_sourced bench the same slice from a calibrated start with the logic's requests from sources, as in the THD, sampler alias and offset decks. Both count the accepted time points by their distance from the last clock edge.
+
+| Run | Time points | Rejected | Iterations a point | Device evaluation | Factor and solve | Other | CPU s per simulated ms |
+|---|---|---|---|---|---|---|---|
+| profile, before the cuts below (`signoff sim` of profile at tt on cf9570e, machine nearly idle) | 3346 | 519 | 4.81 | 69% | 22% | 9% | 365 |
+| profile, after (`signoff sim` of profile at tt on this revision, eight other runs) | 3346 | 519 | 4.81 | 67% | 24% | 9% | 403 |
+| profile_sourced with Sparse, before (plain-ngspice copy, side by side with the next row) | 3293 | 405 | 4.27 | 69% | 22% | 9% | 309 |
+| profile_sourced with KLU, after (plain-ngspice copy) | 3293 | 405 | 4.27 | 76% | 13% | 12% | 240 |
+| profile_sourced with KLU, after (`signoff sim` of profile_sourced at tt on this revision) | 3293 | 405 | 4.27 | 77% | 12% | 12% | 260 |
+
+Half of the slice's points lie within 100 ns of a clock edge, where the bridges, the request inverters and the phase drivers switch, and each of the SAR model's four edges a sample costs about 16 more. The CPU time per simulated ms follows the machine's load, while the counts do not. None of the cuts below changes the co-simulated slice. Three changes that would have thinned it were measured and not taken (doc/notes.md): device bypass moved the rejection by 0.9 dB, Gear integration took 29% more time points, and SAR edges shared with the clock saved 2% of the iterations.
+
 The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 
 | Cut | Saving |
@@ -259,5 +272,10 @@ The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 | Model: the transistors take the tones from a sourced start | 34% of its channel run, figure unchanged |
 | The fault that reran the 2 ms alias bench at tt gave way to a noise-row slip | one alias run |
 | The drawn OTA's extraction with merged fingers in place of Magic's finger netlist | 5% over the schematic against 20% |
+| Sampler configuration: the alias bench from the requests of a finished search (1612 us, no co-simulation) in place of the search (1967 us) | 19% of its CPU time at tt (632 against 780 s) |
+| Short offset deck (yield, mismatch, offset agreement): KLU in place of Sparse | 21% of the deck (42.5 against 54.1 s), 15% of each yield sample |
+| Short offset deck: the fourth to sixth held samples (132 us) in place of the fifth to seventh (152 us) | 13% of the deck, 0.029 mV from the calibrate deck where it read 0.021 mV |
+
+With these cuts the per-bench table above loses 5.9 CPU-minutes of the sampler's alias bench (19% of 30.9) and 8.6 of the yield bench (23% of 37.4: its offset deck was 72% of a sample in `signoff sim` of two seeds, and KLU and the shorter run take 21% and 13% of the deck), 8.9% of the run. A clean-clone `.ci/run` of revision cf9570e read 172.4 CPU-minutes on a machine at 5.94 CPU-minutes per ms (29.0 whole-channel ms), so CI should now take about 157 CPU-minutes there, 26.4 whole-channel ms. The estimate applies the savings measured side by side at tt and ss_cold to that table's shares. `make ci-cost` was not run on this revision, because the machine was shared with up to eight other runs throughout. `make cpu-rate` read 5.71 on this machine, quiet (yardstick 28.4 s).
 
 A longer maximum time step did not help, because the channel's time points come from its switch edges (doc/notes.md). ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings, so the configurations set it back (`set xtrtol=7` in [spice] init). The THD deck, which has no XSPICE devices now, sets trtol to 1 itself, and the phases bench keeps xtrtol 1, since distortion and edge times move with it. The configurations allow three times signoff's time-outs (patience = 3), because `make test` runs them side by side and on two cores a 2 ms channel transient shares its core.
