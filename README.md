@@ -254,13 +254,13 @@ CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_
 
 | Run | Time points | Rejected | Iterations a point | Device evaluation | Factor and solve | Other | CPU s per simulated ms |
 |---|---|---|---|---|---|---|---|
-| profile, before the cuts below (`signoff sim` of profile at tt on cf9570e, machine nearly idle) | 3346 | 519 | 4.81 | 69% | 22% | 9% | 365 |
-| profile, after (`signoff sim` of profile at tt on this revision, eight other runs) | 3346 | 519 | 4.81 | 67% | 24% | 9% | 403 |
+| profile, before the cuts below (`signoff sim` of the bench at tt on cf9570e, beside `make cpu-rate`) | 3346 | 519 | 4.81 | 69% | 22% | 9% | 365 |
 | profile_sourced with Sparse, before (plain-ngspice copy, side by side with the next row) | 3293 | 405 | 4.27 | 69% | 22% | 9% | 309 |
 | profile_sourced with KLU, after (plain-ngspice copy) | 3293 | 405 | 4.27 | 76% | 13% | 12% | 240 |
-| profile_sourced with KLU, after (`signoff sim` of profile_sourced at tt on this revision) | 3293 | 405 | 4.27 | 77% | 12% | 12% | 260 |
+| profile, after (`make profile` on this revision, four other runs on the machine) | 3346 | 519 | 4.81 | 71% | 19% | 9% | 256 |
+| profile_sourced, after (the same `make profile`) | 3293 | 405 | 4.27 | 75% | 12% | 12% | 173 |
 
-Half of the slice's points lie within 100 ns of a clock edge, where the bridges, the request inverters and the phase drivers switch, and each of the SAR model's four edges a sample costs about 16 more. The CPU time per simulated ms follows the machine's load, while the counts do not. None of the cuts below changes the co-simulated slice. Three changes that would have thinned it were measured and not taken (doc/notes.md): device bypass moved the rejection by 0.9 dB, Gear integration took 29% more time points, and SAR edges shared with the clock saved 2% of the iterations.
+Half of the slice's points lie within 100 ns of a clock edge, where the bridges, the request inverters and the phase drivers switch, and each of the SAR model's four edges a sample costs about 16 more. The CPU time per simulated ms follows the machine's load (the profile bench read 256 to 403 s per ms on the same cells as other runs came and went), while the counts do not, so compare CPU times only side by side. None of the cuts below changes the co-simulated slice. Three changes that would have thinned it were measured and not taken (doc/notes.md): device bypass moved the rejection by 0.9 dB, Gear integration took 29% more time points, and SAR edges shared with the clock saved 2% of the iterations.
 
 The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 
@@ -276,6 +276,6 @@ The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 | Short offset deck (yield, mismatch, offset agreement): KLU in place of Sparse | 21% of the deck (42.5 against 54.1 s), 15% of each yield sample |
 | Short offset deck: the fourth to sixth held samples (132 us) in place of the fifth to seventh (152 us) | 13% of the deck, 0.029 mV from the calibrate deck where it read 0.021 mV |
 
-With these cuts the per-bench table above loses 5.9 CPU-minutes of the sampler's alias bench (19% of 30.9) and 8.6 of the yield bench (23% of 37.4: its offset deck was 72% of a sample in `signoff sim` of two seeds, and KLU and the shorter run take 21% and 13% of the deck), 8.9% of the run. A clean-clone `.ci/run` of revision cf9570e read 172.4 CPU-minutes on a machine at 5.94 CPU-minutes per ms (29.0 whole-channel ms), so CI should now take about 157 CPU-minutes there, 26.4 whole-channel ms. The estimate applies the savings measured side by side at tt and ss_cold to that table's shares. `make ci-cost` was not run on this revision, because the machine was shared with up to eight other runs throughout. `make cpu-rate` read 5.71 on this machine, quiet (yardstick 28.4 s).
+With these cuts the per-bench table above loses 5.9 CPU-minutes of the sampler's alias bench (19% of 30.9) and 8.6 of the yield bench (23% of 37.4: its offset deck was 72% of a sample in `signoff sim` of two seeds, and KLU takes 21% of the deck side by side, the shorter run 13% by its simulated time), 8.9% of the run. A clean-clone `.ci/run` of revision cf9570e read 172.4 CPU-minutes on a machine at 5.94 CPU-minutes per ms (29.0 whole-channel ms), so CI should now take about 157 CPU-minutes there, 26.4 whole-channel ms. The estimate applies these savings to that table's shares. The yield bench on this revision took 39.1 CPU-minutes on this machine beside up to six other runs, which does not compare cleanly with the table's quiet run. `make ci-cost` was not run on this revision, because the machine was shared with up to eight other runs throughout. `make cpu-rate` read 5.71 on this machine, quiet (yardstick 28.4 s).
 
 A longer maximum time step did not help, because the channel's time points come from its switch edges (doc/notes.md). ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings, so the configurations set it back (`set xtrtol=7` in [spice] init). The THD deck, which has no XSPICE devices now, sets trtol to 1 itself, and the phases bench keeps xtrtol 1, since distortion and edge times move with it. The configurations allow three times signoff's time-outs (patience = 3), because `make test` runs them side by side and on two cores a 2 ms channel transient shares its core.

@@ -110,7 +110,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **The segment fault cost a 2 ms run.** The planted slip that started the last degeneration segment one node early was caught only by gain_tt, so every CI run repeated the alias bench at tt for it. Halving the degeneration string moves noise only to 174 uV and widening its segments tenfold to 195 uV, under the row, because the tails and sinks set the noise. The tail-degeneration fault moves the model's Gm from 1.54 to 1.77 uS at tt (blocks bench), so it now stands for the slip that moves the model, and the second circuit slip is the adjust sinks' degeneration typed as 75 um for 750 um, which reads 266.8 uV on the noise row.
 - **The THD and model benches paid for a search they do not judge.** Each ran the 440 us calibration before its tones. Both now take the logic's requests of a finished search at mid-code from sources (benches/common/requests_calibrated.inc, written by `make requests`) and start from the operating point with the reset released. At ff_hot the THD bench read -68.20 dBc against -68.22 dBc with the logic, in 568 against 763 s of CPU time, and the model bench's transistors read 23.449 dB at 40 kHz at tt, as after the search. Without XSPICE devices ngspice keeps trtol at 7, so the THD deck sets trtol to 1 itself.
 - **The trim weights took a 32-code sweep.** The model and yield benches need only the bit weights, the half unit and the offset at code 16, so they run eight codes (benches/dac_bits.sp, 140 us in place of 390 us). The weights agree with the sweep within 0.005 mV and the half unit within 0.0014 mV at tt (blocks bench). The mismatch record keeps the whole sweep for its DNL.
-- **Where the channel's time points go.** `make profile` runs 200 us of the alias deck at tt from window 0 and reads ngspice's `rusage all` at both ends. On this revision it read 3346 accepted time points (16.7 a microsecond), 519 rejected, 4.81 Newton iterations a point, 69% of the CPU time in device evaluation, 22% in factoring and solving and 365 s of CPU per simulated ms with the machine nearly idle. Half the points lie within 100 ns of a clock edge: 1069 in the first 10 ns (the clock's 2 ns ramp, the bridges into and out of Icarus and the request inverters, at steps of about 0.15 ns) and 560 from 10 to 100 ns (the phase drivers' 30 ns delays and the switch edges). After every breakpoint of a source ngspice restarts at a tenth of the gap to the next one and doubles its step about a dozen times back to 0.25 us, so each of the SAR model's four edges a sample costs about 16 points, a fifth of the slice. The same slice from a calibrated start, the requests from sources and Sparse as the solver (a plain-ngspice copy of the deck), read 3293 points, 405 rejected and 4.27 iterations a point, so the co-simulation adds about half an iteration a point and a quarter more rejections.
+- **Where the channel's time points go.** `make profile` runs 200 us of the alias deck at tt from window 0 and reads ngspice's `rusage all` at both ends. On this revision it read 3346 accepted time points (16.7 a microsecond), 519 rejected, 4.81 Newton iterations a point, 69% of the CPU time in device evaluation, 22% in factoring and solving and 365 s of CPU per simulated ms beside one other run. Half the points lie within 100 ns of a clock edge: 1069 in the first 10 ns (the clock's 2 ns ramp, the bridges into and out of Icarus and the request inverters, at steps of about 0.15 ns) and 560 from 10 to 100 ns (the phase drivers' 30 ns delays and the switch edges). After every breakpoint of a source ngspice restarts at a tenth of the gap to the next one and doubles its step about a dozen times back to 0.25 us, so each of the SAR model's four edges a sample costs about 16 points, a fifth of the slice. The same slice from a calibrated start, the requests from sources and Sparse as the solver (a plain-ngspice copy of the deck), read 3293 points, 405 rejected and 4.27 iterations a point, so the co-simulation adds about half an iteration a point and a quarter more rejections.
 - **Bypass moved the rejection.** `.options bypass=1` lets a device keep its last evaluation while its terminal voltages move by less than the convergence tolerance. It cut the alias bench at tt from 698 to 532 s of CPU time (side by side), but moved 48 kHz from 52.42 to 53.29 dB, 52 kHz from 52.69 to 52.50 dB and the even/odd gain term from 0.037 to 0.062%, where the bench's step settings agree within 0.03 dB. It was not taken.
 - **KLU only where the input rests.** KLU stops at the first nanosecond in the co-simulated decks. In the short offset deck (seed 2 at ss_cold with the sampler's fingers merged as below, plain-ngspice copies side by side) it took 42.5 against 54.1 s of CPU time and read the same offset (-2.1872 mV with either), and in the profile slice from a calibrated start it took the same time steps and iterations as Sparse in 48.0 against 61.8 s. `make offset-agreement` with it, still reading the fifth to seventh samples, read 24.587 and 6.9024 mV on seeds 38 and 7 as before, 0.0205 mV from the calibrate deck, and the yield bench's first two seeds read no difference from the mismatch record. With a 1 kHz tone on the input it is slower: 300 us of the sourced alias deck took 135 s with Sparse, and the KLU run was stopped unfinished after 314 s. So the offset deck solves with KLU (yield, mismatch and offset agreement), and the THD, model and alias decks keep Sparse.
 - **The sampler's configuration paid for a search it does not judge.** Its alias bench judges the rejection row alone, so it now takes the logic's requests of a finished search from sources (benches/alias_sourced.sp) and starts its 1 kHz reference five samples after window 0, where the channel's alias bench keeps the search. At tt it read 52.39 and 52.69 dB at 48 and 52 kHz against 52.40 and 52.68 dB with the search, in 632 against 780 s of CPU time (side by side). At ff_hot and ss_cold it read 52.60 and 52.29 dB at 48 kHz against 52.64 and 52.36 dB with the search in the CI run of 6c1998a (52.83 and 52.63 dB at 52 kHz), and a start ten samples after window 0 read the same at both corners (plain-ngspice copies of the deck), so the 0.04 and 0.07 dB do not come from the start's settling. They are the run without the search, whose trim stays at mid-code, and they lie on the low side. The even/odd gain term does follow the start (0.007% at tt and 0.011% at ff_hot, 0.037% at ff_hot with the later start), and the sampler's configuration does not judge it.
