@@ -8,27 +8,27 @@ XDR d_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.1 V, ease
 * 1 uA sinks, one per block
 XMG ib_gm iref g_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 copy
 XMGR g_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XMO ib_ota iref o_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMO ib_ota iref o_deg vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.8 uA: the OTA keeps twice its open-loop gain at the 0.2 V output peaks at 1.62 V and 70 C, where 1 uA put its sinks and cascodes out of saturation
 XMOR o_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XMD ib_dac iref c_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMD ib_dac iref c_deg vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ scaled with the OTA, so the trim step and the folding sinks' density stay
 XMDR c_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * VCMI from two gate drops
 * VCMI must sit above the transconductor's sinks and below its pair's sources by the output swing
-* at every corner. The sinks' need barely moves, the pair's sources follow the lvt PMOS threshold and
-* neither follows the poly sheet, so VCMI is a resistor mix of an NMOS diode and a replica of the
-* pair, 0.69 and 0.15 of their drops: 0.52 V at fast and hot devices, 0.57 V at tt, 0.61 V at slow
-* and cold devices, within 5 mV over the resistor corners and the supply.
+* at every corner, and high enough for the OTA's input pair, which reads at VCMI. The pair's sources
+* follow the lvt PMOS threshold and neither follows the poly sheet, so VCMI is a resistor mix of an
+* NMOS diode and a replica of the pair, 0.55 and 0.30 of their drops: 0.48 V at fast and hot
+* devices, 0.54 V at tt, 0.60 V at slow and cold devices.
 XMV vref_p iref v_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 copy into the PMOS diode below
 XMVR v_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XPD vref_p vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the two sources below
 XPN vn vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=5 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA in units of the diode, since a 10 um device gave 4.1 uA
 XN vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 mult=4 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four 2/8 um units at about 1 uA each, whose drop moves 0.68 to 0.75 V over the corners
-XPP vp vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
-XP vss vss vp vp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 mult=2 m=2 as=11.6 ad=11.6 ps=88.6 pd=88.6 $ two copies of a pair device at twice its 0.5 uA, bulk on source as in the pair
-XRN vn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=145 $ weights 0.69, 0.15 and 0.16 to ground: 100 kOhm at VCMI
-XRP vp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=667 $ a larger share lifts VCMI at slow devices, where the OTA tail and the common-mode sensing are short of headroom
-XRG vcmi vss vss sky130_fd_pr__res_high_po w=0.35 l=625
+XPP vp vref_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=4 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 4 uA, so the mix's pull of up to 0.6 uA barely moves the replica's density
+XP vss vss vp vp sky130_fd_pr__pfet_01v8_lvt w=40 l=8 mult=8 m=8 as=11.6 ad=11.6 ps=88.6 pd=88.6 $ eight copies of a pair device at its 0.5 uA, bulk on source as in the pair
+XRN vn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=182 $ weights 0.55, 0.30 and 0.15 to ground: 100 kOhm at VCMI
+XRP vp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=333 $ twice the former share, so VCMI falls 0.06 V further with the pair's sources at fast and hot lvt devices; 0.52 brought the OTA's input pair near its triode edge
+XRG vcmi vss vss sky130_fd_pr__res_high_po w=0.35 l=667
 
 * VCMIN and VCMO, a string of 18 units of 20 kOhm: VCMIN at 6, VCMO at 9
 XS1 vss s1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 360 kOhm in all, 5 uA at 1.8 V, so Cf resets barely move VCMO

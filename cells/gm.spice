@@ -36,24 +36,24 @@ XR7 r6 r7 vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
 XR8 r7 src_n vdd sky130_fd_pr__res_high_po w=0.35 l=130.5
 
 * fixed sinks, long and degenerated for flicker, 3/4 of the tail current
-XKP1 outp sink_bias sink_p1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four in series make L = 80 um for flicker, the kit's longest is 20
-XKP2 sink_p1 sink_bias sink_p2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKP3 sink_p2 sink_bias sink_p3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKP4 sink_p3 sink_bias sink_deg_p vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKN1 outn sink_bias sink_n1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKN2 sink_n1 sink_bias sink_n2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKN3 sink_n2 sink_bias sink_n3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XKN4 sink_n3 sink_bias sink_deg_n vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKP1 outp sink_bias sink_p1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ four in series make L = 80 um for flicker, the kit's longest is 20; three wide, so the low output peak keeps 0.06 V more headroom at fast and hot devices
+XKP2 sink_p1 sink_bias sink_p2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKP3 sink_p2 sink_bias sink_p3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKP4 sink_p3 sink_bias sink_deg_p vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKN1 outn sink_bias sink_n1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKN2 sink_n1 sink_bias sink_n2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKN3 sink_n2 sink_bias sink_n3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XKN4 sink_n3 sink_bias sink_deg_n vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XKRP sink_deg_p vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm cuts the sink's noise current and flicker; 300 kOhm took 37 mV more headroom at the low output peak, 0.4 dB of THD at fast devices with high passives
 XKRN sink_deg_n vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * sink bias, a replica stack fed from the bias diode
 XSB sink_bias ib sink_src_deg vdd sky130_fd_pr__pfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ 0.375 uA, 3/4 of a tail
 XSBR vdd sink_src_deg vdd sky130_fd_pr__res_high_po w=0.35 l=440 $ same drop as the tails at 3/4 of their current
-XR1S sink_bias sink_bias rep1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ replica of one sink stack
-XR2S rep1 sink_bias rep2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XR3S rep2 sink_bias rep3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XR4S rep3 sink_bias rep_deg vss sky130_fd_pr__nfet_01v8 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XR1S sink_bias sink_bias rep1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ replica of one sink stack, as wide
+XR2S rep1 sink_bias rep2 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XR3S rep2 sink_bias rep3 vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XR4S rep3 sink_bias rep_deg vss sky130_fd_pr__nfet_01v8 w=6 l=20 mult=3 m=3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XRSR rep_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * common-mode adjust sinks, 1/4 of the tail current
@@ -72,14 +72,18 @@ XCA1R cm_tail_a cm_src_a1 vdd sky130_fd_pr__res_high_po w=0.35 l=282 $ 2 x 282 k
 XCA2R cm_tail_a cm_src_a2 vdd sky130_fd_pr__res_high_po w=0.35 l=282
 XCB1R cm_tail_b cm_src_b1 vdd sky130_fd_pr__res_high_po w=0.35 l=282
 XCB2R cm_tail_b cm_src_b2 vdd sky130_fd_pr__res_high_po w=0.35 l=282
-XA1 vss outp cm_src_a1 cm_src_a1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ small gate load on the outputs
+XA1 cm_dump outp cm_src_a1 cm_src_a1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ small gate load on the outputs
 XA2 cm_sense vcmi cm_src_a2 cm_src_a2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XB1 vss outn cm_src_b1 cm_src_b1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XB1 cm_dump outn cm_src_b1 cm_src_b1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB2 cm_sense vcmi cm_src_b2 cm_src_b2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * adjust diode, four adjust sinks wide
 XY cm_sense cm_sense y_deg vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ takes the 0.375 uA of the two sensing halves, mirrors a third into each adjust sink
 XYR y_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=250
+
+* dummy diode for the output halves of the sensing pairs
+XYD cm_dump cm_dump yd_deg vss sky130_fd_pr__nfet_01v8 w=16 l=16 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ copy of the adjust diode, so both halves of a sensing pair see the same drain voltage
+XYDR yd_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=250
 
 * wire load estimates
 Cw_outp outp vss 20f

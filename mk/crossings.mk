@@ -4,19 +4,34 @@ CROSSINGS_CONFIG := crossings/rapsic_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc
 CROSSINGS_BENCHES := gm_cmfb ota_loop phases comparator_offset dac_step startup thd
 CROSSINGS_OUT := build/crossings
-CROSSINGS_JOBS := 3
+CROSSINGS_JOBS := 4
+CROSSINGS_EMPTY :=
+CROSSINGS_SPACE := $(CROSSINGS_EMPTY) $(CROSSINGS_EMPTY)
+
+# every combination of process, temperature, supply and passives, for the THD row
+# The four crossings are among them and run thd with their other benches.
+RANGE_POINTS := \
+	ss_low_rc ss_cold ss_cold_hv_low_rc ss_cold_hv \
+	ss_hot_lv_low_rc ss_hot_lv_high_rc ss_hot_hv_low_rc ss_hot_hv_high_rc \
+	ff_cold_lv_low_rc ff_cold_lv_high_rc ff_cold_hv_low_rc ff_cold_hv_high_rc \
+	ff_hot_lv ff_high_rc ff_hot ff_hot_hv_high_rc \
+	sf_cold_lv_low_rc sf_cold_lv_high_rc sf_cold_hv_low_rc sf_cold_hv_high_rc \
+	sf_hot_lv_low_rc sf_hot_lv_high_rc sf_hot_hv_low_rc sf_hot_hv_high_rc \
+	fs_cold_lv_low_rc fs_cold_lv_high_rc fs_cold_hv_low_rc fs_cold_hv_high_rc \
+	fs_hot_lv_low_rc fs_hot_lv_high_rc fs_hot_hv_low_rc fs_hot_hv_high_rc
 
 .PHONY: crossings
 
-# each block's shortest bench at every crossing, one sim per crossing, then the table
-# A failed row does not stop the loop: the script records it, and fails only on a run with no figure.
+# one sim per job, the THD runs first since they are the longest, CROSSINGS_JOBS at once
+# A failed row does not stop the queue: the script records it, and fails only on a run with no figure.
 crossings: rtl layout
-	@mkdir -p $(CROSSINGS_OUT)
-	@for corner in $(CROSSINGS); do \
-		echo "== $(SIGNOFF) sim $(CROSSINGS_CONFIG) at $$corner"; \
-		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --samples 0 \
-			-j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
-		echo "signoff sim exited $$?"; \
-	done
-	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) \
-		--corners "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --doc doc/crossings.md
+	@rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT)/logs
+	@{ for point in $(RANGE_POINTS); do echo "thd $$point"; done; \
+	   for corner in $(CROSSINGS); do echo "$(subst $(CROSSINGS_SPACE),+,$(filter-out thd,$(CROSSINGS_BENCHES))) $$corner"; done; } > $(CROSSINGS_OUT)/jobs
+	@xargs -P $(CROSSINGS_JOBS) -L 1 sh -c 'benches=$$(echo $$0 | tr + " "); name=$$1.$$(echo $$0 | tr + _); \
+		echo "== $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$benches at $$1"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$benches --corner $$1 --samples 0 -j 1 \
+			--out $(CROSSINGS_OUT)/$$name > $(CROSSINGS_OUT)/logs/$$name.log 2>&1; \
+		echo "signoff sim $$benches at $$1 exited $$?"' < $(CROSSINGS_OUT)/jobs
+	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT)/logs \
+		--corners "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --points "$(RANGE_POINTS)" --doc doc/crossings.md

@@ -25,6 +25,15 @@ row thd, not met on the schematic: -55.5 dBc (at most -60) at cold
 row gm_cmfb_pm, not met on the schematic: -12.5 deg (at least 60) at cold
 """
 
+WARM_LOW_LOG = """\
+thd warm_low: probe_gain=5.12, out_vpp=0.8, thd_db=-63.5
+row thd, met on the schematic: -63.5 dBc (at most -60) at warm_low
+"""
+WARM_HIGH_LOG = """\
+thd warm_high: probe_gain=3.21, out_vpp=0.801, thd_db=-58.25
+row thd, not met on the schematic: -58.25 dBc (at most -60) at warm_high
+"""
+
 CONFIG = """\
 include = "signoff/rapsic.toml"
 
@@ -42,13 +51,40 @@ vdd = 1.98
 temp = 0
 res = "high"
 cap = "high"
+
+[[corner]]
+name = "warm_low"
+process = "sf"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "warm_high"
+process = "fs"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
 """
 
 
-def arguments(folder, corners="hot cold"):
+def arguments(folder, corners="hot cold", points=""):
     config = folder / "crossings.toml"
     config.write_text(CONFIG)
-    return ["--config", str(config), "--runs", str(folder), "--corners", corners, "--benches", "thd gm_cmfb", "--doc", str(folder / "crossings.md")]
+    logs = folder / "logs"
+    logs.mkdir(exist_ok=True)
+    return [
+        "--config", str(config), "--runs", str(logs), "--corners", corners, "--benches", "thd gm_cmfb",
+        "--points", points, "--doc", str(folder / "crossings.md"),
+    ]
+
+
+def write_logs(folder, **logs):
+    (folder / "logs").mkdir(exist_ok=True)
+    for name, text in logs.items():
+        (folder / "logs" / f"{name}.log").write_text(text)
 
 
 def test_figures_and_verdicts_are_read():
@@ -64,8 +100,7 @@ def test_figures_and_verdicts_are_read():
 
 def test_crossings_keep_their_own_figures_in_either_order(tmp_path):
     for first, second in (("hot", "cold"), ("cold", "hot")):
-        (tmp_path / "hot.log").write_text(HOT_LOG)
-        (tmp_path / "cold.log").write_text(COLD_LOG)
+        write_logs(tmp_path, hot=HOT_LOG, cold=COLD_LOG)
         crossings.main(arguments(tmp_path, f"{first} {second}"))
         text = (tmp_path / "crossings.md").read_text()
         header = f"| Figure | {first} | {second} |"
@@ -106,8 +141,7 @@ def test_corner_reasons_come_from_the_comments(tmp_path):
 
 
 def test_doc_holds_every_figure_and_failure(tmp_path):
-    (tmp_path / "hot.log").write_text(HOT_LOG)
-    (tmp_path / "cold.log").write_text(COLD_LOG.replace("gm_cmfb cold: pm_deg=-12.5, ugf_hz=3e5\n", ""))
+    write_logs(tmp_path, hot=HOT_LOG, cold=COLD_LOG.replace("gm_cmfb cold: pm_deg=-12.5, ugf_hz=3e5\n", ""))
     with pytest.raises(SystemExit) as stop:
         crossings.main(arguments(tmp_path))
     assert stop.value.code == 1
@@ -120,6 +154,57 @@ def test_doc_holds_every_figure_and_failure(tmp_path):
 
 
 def test_missing_log_fails(tmp_path):
-    (tmp_path / "hot.log").write_text(HOT_LOG)
-    with pytest.raises(OSError):
+    write_logs(tmp_path, hot=HOT_LOG)
+    with pytest.raises(SystemExit) as stop:
         crossings.main(arguments(tmp_path))
+    assert stop.value.code == 1
+
+
+def test_empty_log_folder_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        crossings.main(arguments(tmp_path))
+    assert "no sim log" in str(stop.value)
+
+
+def test_range_points_read_from_their_own_logs(tmp_path):
+    print("reading thd at two range points beside the two crossings")
+    write_logs(tmp_path, hot=HOT_LOG, cold=COLD_LOG, warm_low=WARM_LOW_LOG, warm_high=WARM_HIGH_LOG)
+    crossings.main(arguments(tmp_path, points="warm_low warm_high"))
+    text = (tmp_path / "crossings.md").read_text()
+    assert "| warm_low | sf | 27 C | 1.8 V | low | 5.12 | 0.8 | -63.5 | met on the schematic |" in text
+    assert "| warm_high | fs | 27 C | 1.8 V | high | 3.21 | 0.801 | -58.25 | not met on the schematic |" in text
+    assert "| hot | ff | 70 C | 1.62 V | typical | 4.759 | 0.7994 | -64 | met on the schematic |" in text
+    assert "thd_db spans -64 (hot) to -55.5 (cold)." in text
+    assert "probe_gain spans 3.21 (warm_high) to 5.12 (warm_low)." in text
+
+
+def test_range_extremes_in_either_order(tmp_path):
+    for first, second in (("warm_low", "warm_high"), ("warm_high", "warm_low")):
+        write_logs(tmp_path, hot=HOT_LOG, cold=COLD_LOG, warm_low=WARM_LOW_LOG, warm_high=WARM_HIGH_LOG)
+        crossings.main(arguments(tmp_path, points=f"{first} {second}"))
+        text = (tmp_path / "crossings.md").read_text()
+        assert "probe_gain spans 3.21 (warm_high) to 5.12 (warm_low)." in text
+
+
+def test_range_point_without_figure_fails(tmp_path):
+    write_logs(tmp_path, hot=HOT_LOG, cold=COLD_LOG, warm_low=WARM_LOW_LOG, warm_high="thd warm_high: ngspice: Timestep too small\n")
+    with pytest.raises(SystemExit) as stop:
+        crossings.main(arguments(tmp_path, points="warm_low warm_high"))
+    assert stop.value.code == 1
+    text = (tmp_path / "crossings.md").read_text()
+    assert "| warm_high | fs | 27 C | 1.8 V | high | - | - | - | no verdict |" in text
+    assert "At warm_high the run printed no figure. signoff printed: thd warm_high: ngspice: Timestep too small" in text
+
+
+def test_summary_line_of_several_corners_is_no_verdict():
+    text = "row thd, met on the schematic: -61 dBc (at most -60) at warm_low; 2 values from -63 to -61\n"
+    _, _, verdicts = crossings.read_log(text, BENCHES, ["warm_low", "warm_high"])
+    assert verdicts == {}
+
+
+def test_included_corners_are_found(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG)
+    table = crossings.corner_table(config, ["tt", "hot"])
+    assert table[0][1]["process"] == "tt"
+    assert table[1][1]["vdd"] == 1.62
