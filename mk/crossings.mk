@@ -9,25 +9,26 @@ CROSSINGS_EMPTY :=
 CROSSINGS_SPACE := $(CROSSINGS_EMPTY) $(CROSSINGS_EMPTY)
 
 # every combination of process, temperature, supply and passives, for the THD row
-# The four crossings are among them and run thd with their other benches.
+# The four crossings are among them and run thd with their other benches. The hot points at
+# 1.62 V keep the least margin, so they come first.
 RANGE_POINTS := \
-	ss_low_rc ss_cold ss_cold_hv_low_rc ss_cold_hv \
-	ss_hot_lv_low_rc ss_hot_lv_high_rc ss_hot_hv_low_rc ss_hot_hv_high_rc \
-	ff_cold_lv_low_rc ff_cold_lv_high_rc ff_cold_hv_low_rc ff_cold_hv_high_rc \
-	ff_hot_lv ff_high_rc ff_hot ff_hot_hv_high_rc \
-	sf_cold_lv_low_rc sf_cold_lv_high_rc sf_cold_hv_low_rc sf_cold_hv_high_rc \
-	sf_hot_lv_low_rc sf_hot_lv_high_rc sf_hot_hv_low_rc sf_hot_hv_high_rc \
-	fs_cold_lv_low_rc fs_cold_lv_high_rc fs_cold_hv_low_rc fs_cold_hv_high_rc \
-	fs_hot_lv_low_rc fs_hot_lv_high_rc fs_hot_hv_low_rc fs_hot_hv_high_rc
+	fs_hot_lv_low_rc fs_hot_lv_high_rc ss_hot_lv_low_rc ss_hot_lv_high_rc \
+	ff_hot_lv ff_high_rc sf_hot_lv_low_rc sf_hot_lv_high_rc \
+	fs_hot_hv_low_rc fs_hot_hv_high_rc ss_hot_hv_low_rc ss_hot_hv_high_rc \
+	ff_hot ff_hot_hv_high_rc sf_hot_hv_low_rc sf_hot_hv_high_rc \
+	fs_cold_lv_low_rc fs_cold_lv_high_rc ss_low_rc ss_cold \
+	ff_cold_lv_low_rc ff_cold_lv_high_rc sf_cold_lv_low_rc sf_cold_lv_high_rc \
+	fs_cold_hv_low_rc fs_cold_hv_high_rc ss_cold_hv_low_rc ss_cold_hv \
+	ff_cold_hv_low_rc ff_cold_hv_high_rc sf_cold_hv_low_rc sf_cold_hv_high_rc
 
 .PHONY: crossings
 
-# one sim per job, the THD runs first since they are the longest, CROSSINGS_JOBS at once
+# one sim per job, CROSSINGS_JOBS at once: the crossings' other benches, then thd at every point
 # A failed row does not stop the queue: the script records it, and fails only on a run with no figure.
 crossings: rtl layout
 	@rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT)/logs
-	@{ for point in $(RANGE_POINTS); do echo "thd $$point"; done; \
-	   for corner in $(CROSSINGS); do echo "$(subst $(CROSSINGS_SPACE),+,$(filter-out thd,$(CROSSINGS_BENCHES))) $$corner"; done; } > $(CROSSINGS_OUT)/jobs
+	@{ for corner in $(CROSSINGS); do echo "$(subst $(CROSSINGS_SPACE),+,$(filter-out thd,$(CROSSINGS_BENCHES))) $$corner"; done; \
+	   for point in $(RANGE_POINTS); do echo "thd $$point"; done; } > $(CROSSINGS_OUT)/jobs
 	@xargs -P $(CROSSINGS_JOBS) -L 1 sh -c 'benches=$$(echo $$0 | tr + " "); name=$$1.$$(echo $$0 | tr + _); \
 		echo "== $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$benches at $$1"; \
 		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$benches --corner $$1 --samples 0 -j 1 \
