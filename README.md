@@ -104,7 +104,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 
 ### Range crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners do not reach: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict for each row, from a run on revision 3113f98. It was not rerun on this revision, whose new VCMI changes the crossings most. The THD figures at the crossings on this revision's cells come from single thd runs with the bench as it was before its sourced start (which moved ff_hot by 0.02 dB): -66.54 dBc at ss_cold_hv, -64.55 dBc at ff_hot_lv, -69.22 dBc at ss_low_rc and -63.26 dBc at ff_high_rc, with reltol 1e-4 moving ff_high_rc by 0.05 dB. The same runs read probe gains of 3.057 (ff_high_rc) to 5.469 (ss_low_rc) against the gain row's 3.0 and 5.6. The transconductor tail keeps 0.355 V or more at the positive THD peak, the OTA's tail 0.541 V or more in every phase, and both loops 88.4 deg or more at every crossing (r2_headroom, r3_ota_phases, gm_cmfb and ota_loop on the same cells). Start-up was not run at the crossings on this revision.
+`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision had finished the four crossings' benches and thd at 21 of the 32 points, every hot one first, when it was committed, and thd at ff_cold_lv_high_rc, sf_cold_lv_low_rc, sf_cold_lv_high_rc, fs_cold_hv_low_rc, fs_cold_hv_high_rc, ss_cold_hv_low_rc, ss_cold_hv, ff_cold_hv_low_rc, ff_cold_hv_high_rc, sf_cold_hv_low_rc, sf_cold_hv_high_rc was not run. THD reads -69.12 dBc (ff_hot) to -61.54 dBc (fs_hot_lv_high_rc) at those points, within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4679 (ss_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 88.0 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV.
 
 ## Getting started
 
@@ -171,12 +171,12 @@ valid is high from the middle of each odd window to the middle of the next even 
 
 | Cell | Design |
 |---|---|
-| gm | 40/8 um pfet_01v8_lvt pair at 0.5 uA a side with bulks on sources, 1.04 MOhm res_high_po between the sources, degenerated PMOS tails, four-high L = 80 um degenerated NMOS sinks for three quarters of the current, common-mode loop on small adjust sinks for the rest, series input switches and a calibration short to VCMIN |
+| gm | 40/8 um pfet_01v8_lvt pair at 0.5 uA a side with bulks on sources, 1.04 MOhm res_high_po between the sources, degenerated PMOS tails, four-high L = 80 um degenerated NMOS sinks, three stacks wide, for three quarters of the current, common-mode loop on small adjust sinks for the rest with both halves of each sensing pair on equal diodes, series input switches and a calibration short to VCMIN |
 | sampler | 40 cap_mim_m3_1 units of 1.875 pF: CA, CB and Cf of 7.5 pF and four 3.75 pF overlap halves per side, lvt NMOS integrate and read switches, lvt transmission gates near mid-rail; drawn in common centroid by layout/sampler.py and simulated from its extraction |
-| ota | folded cascode, pfet_01v8_lvt 100/0.5 um pair at 4 uA a side, L = 12 um folding sinks, switched-capacitor CMFB to VCMO, 2 pF on each output; drawn by layout/ota.py and simulated from its extraction |
-| trimdac | 5-bit binary PMOS current DAC of 38.5 nA units steered between the folding nodes, plus a half-LSB unit into trimn during the search |
+| ota | folded cascode, pfet_01v8_lvt 100/0.5 um pair at 3.2 uA a side from a 0.8 uA bias, L = 12 um folding sinks, switched-capacitor CMFB to VCMO, 2 pF on each output; drawn by layout/ota.py and simulated from its extraction |
+| trimdac | 5-bit binary PMOS current DAC of about 31 nA units from a 0.8 uA bias steered between the folding nodes, plus a half-LSB unit into trimn during the search |
 | comparator | StrongARM with 16/2 um NMOS inputs on the outputs, 4/1 um latch devices, and kit buffers into a NAND SR latch so that the stored decision never loads the StrongARM's outputs unequally |
-| bias | 1 uA mirrors for the transconductor, the OTA and the DAC; VCMI as a res_high_po mix of an NMOS diode drop (0.69) and a replica of the transconductor pair's drop (0.15), 0.57 V at tt, 0.61 V at ss_cold and 0.52 V at ff_hot and within 5 mV over the passives and the supply (bias_refs bench); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
+| bias | a 1 uA mirror for the transconductor and 0.8 uA mirrors for the OTA and the DAC; VCMI as a res_high_po mix of an NMOS diode drop (0.55) and a replica of the transconductor pair's drop (0.30), 0.54 V at tt, 0.60 V at ss_cold and 0.47 V at ff_hot (bias_refs bench); VCMIN = VDD/3 and VCMO = VDD/2 from a 360 kOhm res_high_po string; MIM decoupling |
 | phases | kit standard cells with a res_high_po and MIM delay per switch drive, so each switch turns on 22 to 40 ns after its conflicting switches are off |
 | rapsic_core | joins the blocks; the benches put the logic beside it |
 

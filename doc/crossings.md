@@ -2,7 +2,63 @@
 
 # Range crossings
 
-The specification's ranges (1.62 to 1.98 V, 0 to 70 C and the PDK's process, resistor and capacitor corners) allow crossings that the three sign-off corners do not reach. Before the corners count as closed, each block's shortest testbench is run once at each crossing below. The runs are schematic runs at nominal matching, outside CI. You repeat them with `make crossings`, or one of them with `signoff sim crossings/rapsic_crossings.toml BENCH --corner CROSSING`.
+The specification's ranges (1.62 to 1.98 V, 0 to 70 C and the PDK's process, resistor and capacitor corners) allow points that the three sign-off corners do not reach. Before the corners count as closed, the THD testbench runs at every combination of the ranges' extremes, and each block's shortest testbench runs at four crossings among them. The runs are schematic runs at nominal matching, outside CI. You repeat them with `make crossings`, or one of them with `signoff sim crossings/rapsic_crossings.toml BENCH --corner POINT`.
+
+## Range extremes
+
+The thd testbench at every combination of the extremes. Resistors and capacitors move together in this PDK. ss_cold and ff_hot are the sign-off corners of the same names. The verdict is signoff's own for the row at that point.
+
+| Point | Process | Temperature | Supply | Resistors and capacitors | probe_gain | out_vpp | thd_db | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| fs_hot_lv_low_rc | fs | 70 C | 1.62 V | low | 4.971 | 0.8004 | -62.93 | met on the schematic |
+| fs_hot_lv_high_rc | fs | 70 C | 1.62 V | high | 3.13 | 0.7987 | -61.54 | met on the schematic |
+| ss_hot_lv_low_rc | ss | 70 C | 1.62 V | low | 5.174 | 0.8005 | -64.77 | met on the schematic |
+| ss_hot_lv_high_rc | ss | 70 C | 1.62 V | high | 3.253 | 0.799 | -63.77 | met on the schematic |
+| ff_hot_lv | ff | 70 C | 1.62 V | low | 4.873 | 0.8002 | -65.62 | met on the schematic |
+| ff_high_rc | ff | 70 C | 1.62 V | high | 3.057 | 0.799 | -64.43 | met on the schematic |
+| sf_hot_lv_low_rc | sf | 70 C | 1.62 V | low | 5.057 | 0.8002 | -66.88 | met on the schematic |
+| sf_hot_lv_high_rc | sf | 70 C | 1.62 V | high | 3.168 | 0.7991 | -65.89 | met on the schematic |
+| fs_hot_hv_low_rc | fs | 70 C | 1.98 V | low | 4.991 | 0.8002 | -67.37 | met on the schematic |
+| fs_hot_hv_high_rc | fs | 70 C | 1.98 V | high | 3.14 | 0.7991 | -65.22 | met on the schematic |
+| ss_hot_hv_low_rc | ss | 70 C | 1.98 V | low | 5.197 | 0.8002 | -68.36 | met on the schematic |
+| ss_hot_hv_high_rc | ss | 70 C | 1.98 V | high | 3.267 | 0.7992 | -66.94 | met on the schematic |
+| ff_hot | ff | 70 C | 1.98 V | low | 4.89 | 0.8001 | -69.12 | met on the schematic |
+| ff_hot_hv_high_rc | ff | 70 C | 1.98 V | high | 3.068 | 0.7992 | -67.21 | met on the schematic |
+| sf_hot_hv_low_rc | sf | 70 C | 1.98 V | low | 5.078 | 0.8002 | -68.48 | met on the schematic |
+| sf_hot_hv_high_rc | sf | 70 C | 1.98 V | high | 3.186 | 0.7992 | -67.11 | met on the schematic |
+| fs_cold_lv_low_rc | fs | 0 C | 1.62 V | low | 5.275 | 0.8004 | -66.64 | met on the schematic |
+| fs_cold_lv_high_rc | fs | 0 C | 1.62 V | high | 3.301 | 0.7991 | -65.5 | met on the schematic |
+| ss_low_rc | ss | 0 C | 1.62 V | low | 5.468 | 0.8003 | -69.09 | met on the schematic |
+| ss_cold | ss | 0 C | 1.62 V | high | 3.416 | 0.7993 | -68.57 | met on the schematic |
+| ff_cold_lv_low_rc | ff | 0 C | 1.62 V | low | 5.154 | 0.8003 | -66.68 | met on the schematic |
+| ff_cold_lv_high_rc | ff | 0 C | 1.62 V | high | - | - | - | no verdict |
+| sf_cold_lv_low_rc | sf | 0 C | 1.62 V | low | - | - | - | no verdict |
+| sf_cold_lv_high_rc | sf | 0 C | 1.62 V | high | - | - | - | no verdict |
+| fs_cold_hv_low_rc | fs | 0 C | 1.98 V | low | - | - | - | no verdict |
+| fs_cold_hv_high_rc | fs | 0 C | 1.98 V | high | - | - | - | no verdict |
+| ss_cold_hv_low_rc | ss | 0 C | 1.98 V | low | - | - | - | no verdict |
+| ss_cold_hv | ss | 0 C | 1.98 V | high | - | - | - | no verdict |
+| ff_cold_hv_low_rc | ff | 0 C | 1.98 V | low | - | - | - | no verdict |
+| ff_cold_hv_high_rc | ff | 0 C | 1.98 V | high | - | - | - | no verdict |
+| sf_cold_hv_low_rc | sf | 0 C | 1.98 V | low | - | - | - | no verdict |
+| sf_cold_hv_high_rc | sf | 0 C | 1.98 V | high | - | - | - | no verdict |
+
+probe_gain spans 3.057 (ff_high_rc) to 5.468 (ss_low_rc).
+out_vpp spans 0.7987 (fs_hot_lv_high_rc) to 0.8005 (ss_hot_lv_low_rc).
+thd_db spans -69.12 (ff_hot) to -61.54 (fs_hot_lv_high_rc).
+At ff_cold_lv_high_rc the run printed no figure. signoff printed: nothing
+At sf_cold_lv_low_rc the run printed no figure. signoff printed: nothing
+At sf_cold_lv_high_rc the run printed no figure. signoff printed: nothing
+At fs_cold_hv_low_rc the run printed no figure. signoff printed: nothing
+At fs_cold_hv_high_rc the run printed no figure. signoff printed: nothing
+At ss_cold_hv_low_rc the run printed no figure. signoff printed: nothing
+At ss_cold_hv the run printed no figure. signoff printed: nothing
+At ff_cold_hv_low_rc the run printed no figure. signoff printed: nothing
+At ff_cold_hv_high_rc the run printed no figure. signoff printed: nothing
+At sf_cold_hv_low_rc the run printed no figure. signoff printed: nothing
+At sf_cold_hv_high_rc the run printed no figure. signoff printed: nothing
+
+## Crossings
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors | Chosen because |
 |---|---|---|---|---|---|
@@ -11,62 +67,61 @@ The specification's ranges (1.62 to 1.98 V, 0 to 70 C and the PDK's process, res
 | ss_low_rc | ss | 1.62 V | 0 C | low | Slow transistors with low passives, at 1.62 V and 0 C, where the slow devices have the least gate drive and headroom. The low capacitors and resistors give the highest gain, the lowest VCMI and the shortest non-overlap delays against the slowest gates. |
 | ff_high_rc | ff | 1.62 V | 70 C | high | Fast transistors with high passives, at 1.62 V and 70 C. The high capacitors and resistors give the lowest gain, so the transconductor carries its largest signal current with the least tail headroom, and the hot switches leak most. |
 
-## Rows
+### Rows
 
 Each line is signoff's own verdict for a specification row at a crossing.
 
 | Crossing | Verdict |
 |---|---|
-| ss_cold_hv | row gm_cmfb_pm, met on the schematic: 88.86 deg (at least 60) at ss_cold_hv |
-| ss_cold_hv | row ota_pm, met on the schematic: 88.7537 deg (at least 60) at ss_cold_hv |
+| ss_cold_hv | row gm_cmfb_pm, met on the schematic: 89.04 deg (at least 60) at ss_cold_hv |
+| ss_cold_hv | row ota_pm, met on the schematic: 88.3332 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row startup, met on the schematic: 95.1 us (at most 200) at ss_cold_hv |
-| ss_cold_hv | row thd, met on the schematic: -66.48 dBc (at most -60) at ss_cold_hv |
-| ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.23 deg (at least 60) at ff_hot_lv |
-| ff_hot_lv | row ota_pm, met on the schematic: 88.5087 deg (at least 60) at ff_hot_lv |
-| ff_hot_lv | row startup, met on the schematic: 115 us (at most 200) at ff_hot_lv |
-| ff_hot_lv | row thd, met on the schematic: -61.49 dBc (at most -60) at ff_hot_lv |
-| ss_low_rc | row gm_cmfb_pm, met on the schematic: 88.77 deg (at least 60) at ss_low_rc |
-| ss_low_rc | row ota_pm, met on the schematic: 88.5378 deg (at least 60) at ss_low_rc |
-| ss_low_rc | row startup, met on the schematic: 115.1 us (at most 200) at ss_low_rc |
-| ss_low_rc | row thd, met on the schematic: -63.52 dBc (at most -60) at ss_low_rc |
-| ff_high_rc | row gm_cmfb_pm, met on the schematic: 88.93 deg (at least 60) at ff_high_rc |
-| ff_high_rc | row ota_pm, met on the schematic: 88.7379 deg (at least 60) at ff_high_rc |
+| ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.68 deg (at least 60) at ff_hot_lv |
+| ff_hot_lv | row ota_pm, met on the schematic: 88.0353 deg (at least 60) at ff_hot_lv |
+| ff_hot_lv | row startup, met on the schematic: 95 us (at most 200) at ff_hot_lv |
+| ff_hot_lv | row thd, met on the schematic: -65.62 dBc (at most -60) at ff_hot_lv |
+| ss_low_rc | row gm_cmfb_pm, met on the schematic: 88.61 deg (at least 60) at ss_low_rc |
+| ss_low_rc | row ota_pm, met on the schematic: 88.0443 deg (at least 60) at ss_low_rc |
+| ss_low_rc | row startup, met on the schematic: 95.1 us (at most 200) at ss_low_rc |
+| ss_low_rc | row thd, met on the schematic: -69.09 dBc (at most -60) at ss_low_rc |
+| ff_high_rc | row gm_cmfb_pm, met on the schematic: 90.41 deg (at least 60) at ff_high_rc |
+| ff_high_rc | row ota_pm, met on the schematic: 88.3726 deg (at least 60) at ff_high_rc |
 | ff_high_rc | row startup, met on the schematic: 95 us (at most 200) at ff_high_rc |
-| ff_high_rc | row thd, met on the schematic: -61.43 dBc (at most -60) at ff_high_rc |
+| ff_high_rc | row thd, met on the schematic: -64.43 dBc (at most -60) at ff_high_rc |
 
-## Figures
+### Figures
 
 Every figure that each testbench printed, by crossing. A dash marks a figure that the run did not print.
 
-### gm_cmfb
+#### gm_cmfb
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| out_cm_mv | 13.98 | 26.21 | 14.67 | 13.07 |
-| pm_deg | 88.86 | 89.23 | 88.77 | 88.93 |
-| ugf_hz | 1.003e+04 | 1.151e+04 | 1.42e+04 | 8752 |
+| out_cm_mv | -1.483 | -6.263 | -2.432 | -6.707 |
+| pm_deg | 89.04 | 89.68 | 88.61 | 90.41 |
+| ugf_hz | 9848 | 9244 | 1.417e+04 | 5049 |
 
-### ota_loop
+#### ota_loop
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| tail_vsd_readout_v | 0.9742 | 1.017 | 0.7599 | 0.8852 |
-| out_cm_readout_v | 0.9873 | 0.8199 | 0.808 | 0.8198 |
-| in_cm_readout_v | 0.5446 | 0.4474 | 0.3919 | 0.59 |
-| tail_vsd_hold_v | 0.9742 | 1.017 | 0.7599 | 0.8852 |
-| out_cm_hold_v | 0.9873 | 0.8199 | 0.808 | 0.8198 |
-| in_cm_hold_v | 0.5446 | 0.4474 | 0.3919 | 0.59 |
-| pm_readout_deg | 89.97 | 90.01 | 89.88 | 90.08 |
-| ugf_readout_hz | 3.401e+05 | 3.523e+05 | 4.12e+05 | 2.956e+05 |
-| pm_hold_deg | 88.75 | 88.51 | 88.54 | 88.74 |
-| ugf_hold_hz | 1.957e+06 | 1.963e+06 | 2.316e+06 | 1.697e+06 |
-| dc_gain_db | 67.69 | 60.88 | 65.4 | 63.12 |
-| pm_deg | 88.75 | 88.51 | 88.54 | 88.74 |
-| cm_step_v | 0.04997 | 0.04983 | 0.04994 | 0.04985 |
-| cm_settle_us | 55.38 | 75.05 | 59.96 | 65.05 |
-| tail_vsd_reset_min_v | 0.953 | 1.008 | 0.74 | 0.8751 |
+| tail_vsd_readout_v | 0.9145 | 0.9825 | 0.5605 | 0.9793 |
+| out_cm_readout_v | 0.9986 | 0.8272 | 0.819 | 0.8272 |
+| in_cm_readout_v | 0.6085 | 0.4909 | 0.6031 | 0.4944 |
+| tail_vsd_hold_v | 0.9145 | 0.9825 | 0.5605 | 0.9793 |
+| out_cm_hold_v | 0.9986 | 0.8272 | 0.819 | 0.8272 |
+| in_cm_hold_v | 0.6085 | 0.4909 | 0.6031 | 0.4944 |
+| pm_readout_deg | 89.89 | 89.92 | 89.92 | 89.99 |
+| ugf_readout_hz | 3.341e+05 | 3.486e+05 | 4.063e+05 | 2.859e+05 |
+| pm_hold_deg | 88.33 | 88.03 | 88.04 | 88.37 |
+| ugf_hold_hz | 1.889e+06 | 1.905e+06 | 2.238e+06 | 1.612e+06 |
+| dc_gain_db | 68.36 | 61.69 | 66.69 | 61.76 |
+| pm_deg | 88.33 | 88.03 | 88.04 | 88.37 |
+| cm_step_v | 0.05001 | 0.0499 | 0.04995 | 0.04991 |
+| cm_settle_us | 59.99 | 55.23 | 59.97 | 55.23 |
+| tail_vsd_reset_min_v | 0.9041 | 0.9807 | 0.5502 | 0.9771 |
 
-### phases
+#### phases
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
@@ -76,7 +131,7 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 | gap_max_ns | 37.45 | 21.65 | 23.1 | 37.8 |
 | edge_max_ns | 2.082 | 1.937 | 3.11 | 2.36 |
 
-### comparator_offset
+#### comparator_offset
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
@@ -86,40 +141,42 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 | hysteresis_mv | -0.0165 | -0.0137 | -0.0129 | 0.0227 |
 | resolution_mv | 0.0401 | 0.04 | 0.04 | 0.0401 |
 
-### dac_step
+#### dac_step
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| step_mv | 3.051 | 3.473 | 3.112 | 3.438 |
-| dnl_lsb | 0.0144 | 0.015 | 0.0165 | 0.0148 |
-| span_low_mv | -46.91 | -53.44 | -47.85 | -52.98 |
-| span_high_mv | 47.67 | 54.23 | 48.63 | 53.6 |
-| range_mv | 94.58 | 107.7 | 96.48 | 106.6 |
-| bit0_mv | 3.086 | 3.517 | 3.162 | 3.478 |
-| bit1_mv | 6.167 | 7.024 | 6.295 | 6.949 |
-| bit2_mv | 12.3 | 14.01 | 12.56 | 13.87 |
-| bit3_mv | 24.51 | 27.92 | 25.01 | 27.63 |
-| bit4_mv | 48.79 | 55.55 | 49.77 | 54.98 |
-| half_mv | -1.549 | -1.758 | -1.574 | -1.74 |
+| step_mv | 3.033 | 3.472 | 3.083 | 3.429 |
+| dnl_lsb | 0.0145 | 0.0149 | 0.0165 | 0.0149 |
+| span_low_mv | -46.85 | -53.65 | -47.63 | -53.01 |
+| span_high_mv | 47.15 | 53.98 | 47.94 | 53.27 |
+| range_mv | 94.01 | 107.6 | 95.57 | 106.3 |
+| bit0_mv | 3.07 | 3.511 | 3.123 | 3.465 |
+| bit1_mv | 6.126 | 7.015 | 6.236 | 6.926 |
+| bit2_mv | 12.23 | 14 | 12.44 | 13.82 |
+| bit3_mv | 24.37 | 27.9 | 24.78 | 27.55 |
+| bit4_mv | 48.5 | 55.52 | 49.3 | 54.83 |
+| half_mv | -1.53 | -1.759 | -1.557 | -1.734 |
 
-### startup
+#### startup
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| settle_differential_us | 55.1 | 55 | 55 | 55 |
-| settle_common_us | 95.1 | 115 | 115.1 | 95 |
-| settle_us | 95.1 | 115 | 115.1 | 95 |
+| settle_differential_us | 35.1 | 35.1 | 35 | 35.1 |
+| settle_common_us | 95.1 | 95 | 95.1 | 95 |
+| settle_us | 95.1 | 95 | 95.1 | 95 |
 | first_trial_us | 242.1 | 242.1 | 242.1 | 242.1 |
 
-### thd
+#### thd
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| held_plus1 | 0.2733 | 0.3862 | 0.4333 | 0.2422 |
-| held_plus2 | 0.274 | 0.3874 | 0.4346 | 0.2429 |
-| held_minus1 | -0.2756 | -0.3885 | -0.4351 | -0.245 |
-| held_minus2 | -0.2768 | -0.3904 | -0.4373 | -0.246 |
-| probe_gain | 3.437 | 4.852 | 5.439 | 3.05 |
-| tone_amp_v | 0.1164 | 0.08245 | 0.07355 | 0.1311 |
-| out_vpp | 0.7996 | 0.8007 | 0.8012 | 0.7989 |
-| thd_db | -66.48 | -61.49 | -63.52 | -61.43 |
+| held_plus1 | - | 0.3916 | 0.4389 | 0.2463 |
+| held_plus2 | - | 0.392 | 0.4394 | 0.2465 |
+| held_minus1 | - | -0.3874 | -0.4351 | -0.2425 |
+| held_minus2 | - | -0.3884 | -0.4363 | -0.243 |
+| probe_gain | - | 4.873 | 5.468 | 3.057 |
+| tone_amp_v | - | 0.08208 | 0.07315 | 0.1308 |
+| out_vpp | - | 0.8002 | 0.8003 | 0.799 |
+| thd_db | - | -65.62 | -69.09 | -64.43 |
+
+At ss_cold_hv the run printed no figure. signoff printed: nothing

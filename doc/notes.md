@@ -14,6 +14,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **Gain of 2.95 at fast transistors with high resistors and capacitors.** The range crossing at 1.62 V and 70 C (`make crossings`) puts the high resistor and capacitor corners, and their temperature rise, against fast devices, and the gain fell under the row's 3.0. The gain spread 2.95 to 5.28 over the crossings, a ratio of 1.80 against the row's 1.87. The eight degeneration segments went from 136 to 130.5 um, 4% under 2/Gm - 2/gm, which centres the spread at 3.04 to 5.39 with 4.05 at tt (scratch runs of the alias bench at each corner and crossing).
 
+- **Output common mode 28 to 37 mV above VCMI at fs and 70 C.** The gm_cmfb bench read an output common-mode error of 11.5 mV at tt and 27.7 and 36.7 mV at fs, 70 C, 1.62 V with low and high passives. The output halves of the sensing pairs drained to vss while the VCMI halves drained into the adjust diode at about 0.63 V, and the 4/1 um lvt devices' current follows their drain voltage, so the loop balanced with the outputs high. In the channel the outputs' common mode sat 32 mV above VCMI at the ends of the windows, which the pair's headroom paid for. The output halves now drain into a copy of the adjust diode, and the error is -8.0 to 0.1 mV at all 32 range extremes, with the loop's phase margin 88.6 deg or more (gm_cmfb on a scratch configuration of the 32 points).
+- **Pair out of saturation at the high output peak at fs and 70 C.** A DC sweep of the transconductor with its outputs forced as the integrating capacitors drive them (0.1 V a side at the input peak for 0.8 Vpp out at the point's gain) read HD3 of -56.4 dBc at fs, 70 C, 1.62 V and low passives against -70.7 dBc with the outputs held at VCMI. The pair's current made -56.9 dBc of it and the sinks' -82 dBc. In this PDK the fs corner gives the lvt pair its smallest VSG (sources at 0.87 V at 70 C, 0.93 V at ff and 1.09 V at tt), while VCMI (0.543 V there) followed mostly an NMOS diode, so the pair kept 0.20 V of V_SD at the high peak. The same sweep with VCMI offset in steps of 20 mV showed each point's window: 0.46 to 0.52 V at fs and 70 C, centred about 0.1 V lower than at slow and cold devices. The sinks are now three stacks wide, which moves the window's lower edge down by 0.04 to 0.06 V, and VCMI follows the pair more (see Bias). The sinks cost 6 uV of noise (178.7 uVrms at tt).
+
 ## OTA
 
 - **Folding sinks with 0.04 V of V_DS margin.** The NMOS cascode gate was low. The cascode diode was lengthened to L = 14 um, which puts the folding nodes at 0.41 V.
@@ -39,6 +42,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **VCMI on the wrong side of a narrow window.** DC sweeps of the transconductor with its outputs forced, as the integrating capacitors drive them, showed that fast devices leave VCMI a window of 0.50 to 0.555 V: below it the sinks run out of headroom at the low output peak, above it the pair at the high one. Slow devices take anything above about 0.5 V. The poly-tracking VCMI spanned 0.39 to 0.58 V over the corners and crossings, below the window at ff_hot_lv (0.44 V) and ss_low_rc (0.39 V) and above it at ff_high_rc (0.58 V). VCMI is now a resistor mix of an NMOS diode drop and a replica of the pair's drop (0.69 and 0.15 of them, 0.16 to ground, 100 kOhm at VCMI), fitted over the seven corners and crossings, which puts it at 0.52 V at fast and hot devices, 0.57 V at tt and 0.61 V at slow and cold devices, within 5 mV over the passives and the supply (bias_refs). The larger pair weight lifts VCMI at slow devices, where the OTA tail and the common-mode sensing are short of headroom.
 - **Mirror ratio of the VCMI sources.** A 10/8 um PMOS copy of the 2/8 um diode gave 4.1 uA, not 5, so the source is five units with mult. Four 2/8 um NMOS units gave 25 mV more drop than one 8/8 um device at the same density (operating points at tt in a scratch deck).
 - **ff_high_rc short with the new VCMI alone.** THD reached -62.87 dBc there, because the sinks and the pair lose headroom together at the largest input of the lowest gain. The sinks' degeneration went from 300 to 200 kOhm, which frees 37 mV and gives -63.26 dBc, for 5.1 uV more noise (172.7 uVrms at tt). The thd runs before and after the array's mended layout used different sampler extractions, so the THD differences between the two VCMI designs include a part of the layout that was not measured.
+
+- **VCMI at the transconductor's centre starved the OTA.** A mix of 0.43 of the NMOS drop and 0.48 of the pair replica's put VCMI at 0.44 V at fs and 70 C, the centre of the transconductor's window, but the OTA's input pair reads at VCMI and came near its triode edge: a DC probe of the OTA in a readout with its loads (as the blocks bench takes its gain) read 435 against 1007 at zero output at fs, 70 C, 1.62 V, and the thd bench read -57.48 dBc there with the common-mode loop mended. The old mix read -59.69 dBc. The mix is now 0.55 of the NMOS drop and 0.30 of the replica's, 0.48 V at fast and hot devices, 0.54 V at tt and 0.60 V at ss_cold, and the replica runs at 4 uA so that the mix's pull leaves its density alone.
+- **OTA gain lost at the output peaks at 1.62 V and 70 C.** Node waveforms of the thd bench at fs, 70 C and low passives showed the window-end charges of the transconductor at HD3 of -69 to -72 dBc at both 1.62 and 1.98 V, while the OTA's output at the end of readout read -59.8 dBc at 1.62 V against -67.9 dBc at 1.98 V. At 1.62 V the outputs' 0.2 V peaks reach 0.61 and 1.01 V, where the same DC probe of the OTA read a gain of 311 against 1007 at zero output at fs and 364 against 1619 at ss, both at 70 C. The OTA's and the trim DAC's currents now come from 0.8 uA copies, which keeps the gain at 736 at the peaks at ss and 70 C, with the trim step and the folding sinks' density unchanged since both scale together. THD at fs, 70 C, 1.62 V and low passives went from -59.60 to -62.93 dBc, and at ss from -62.17 to -64.78 dBc (thd runs of the candidates, each on a copy of the cells).
 
 ## Sampler
 
@@ -98,6 +104,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
 - **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml model` at each corner, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt in the blocks bench: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the differences to 0.35, 0.31 and 0.43 dB (CI run of 3113f98). Most of the rest was the drawn array's stub couplings, since mended (see Sampler layout), which took the difference at tt to 0.10 dB.
 - **Offset after a clock stop.** In the operation bench at tt the clock was held low for 102 us. After it returned, two samples were wrong by up to 519 mV, and the samples after them sat 1.15 mV below the tone fitted before the stop until the reset pulse 200 us later (`make operation`). Its cause was not run down, and the calibration that the reset pulse starts removes it. The datasheet asks for a reset pulse after a clock interruption.
+- **THD short of margin away from the crossings.** thd runs at other extremes of the ranges read -58.97 dBc at fs, 70 C, 1.62 V and low passives (gain probe 4.96), -62.12 dBc at ss there and -62.99 dBc at ff with high passives, where the four crossings had kept -63.26 dBc or better, because the crossings never paired the fs devices' low lvt threshold with 70 C and 1.62 V. `make crossings` now runs thd at all 32 extremes, each point in its own signoff sim, four at a time, and doc/crossings.md lists them with signoff's verdict. The candidates of this revision were each run at fs, 70 C, 1.62 V, low passives on a copy of the cells: -59.27 dBc with the wider sinks and the replica-heavy VCMI, -57.48 dBc with the mended common-mode loop added, -59.69 and -59.60 dBc with the old and the present VCMI mix, and -61.61 and -62.93 dBc with the OTA and DAC at 0.8 uA. At ss, 70 C, 1.62 V the last two read -64.78 and -64.77 dBc. The run of `make crossings` on this revision had reached 21 of the 32 points when doc/crossings.md was committed. THD at tt reads -67.22 dBc (gain probe 4.0715), and the alias bench at tt 52.51 dB of rejection with a gain of 4.0652.
 
 ## Simulation time
 
