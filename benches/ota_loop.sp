@@ -5,18 +5,16 @@ OTA differential loop gain in readout and hold, Tian probes
 * supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
-* VCMI from the bias cell, whose current outputs idle into vdd
+* bias cell: VCMI and the OTA's and trim DAC's currents, the transconductor's share idles into vdd
 iref_bias vdd iref_bias 1u
-xbias vdd vss iref_bias vcmin_bias vcmi vcmo_bias ib_gm_bias ib_ota_bias ib_dac_bias bias
+xbias vdd vss iref_bias vcmin_bias vcmi vcmo_bias ib_gm_bias ib bias_dac bias
 vbias_gm ib_gm_bias vdd 0
-vbias_ota ib_ota_bias vdd 0
-vbias_dac ib_dac_bias vdd 0
 vvcmo vcmo 0 pwl(0 {vcmo} 150u {vcmo} 150.1u {vcmo+0.05})
-iib ib 0 1u
 
-* trim DAC at mid-code
-itrimp vdd trimp 1.5u
-itrimn vdd trimn 1.5u
+* trim DAC at code 16, half unit off, as after the search
+vbit_on bit_on 0 {vdd}
+vbit_off bit_off 0 0
+xdac vdd vss bias_dac bit_off bit_on bit_off bit_on bit_off bit_on bit_off bit_on bit_on bit_off bit_off bit_on trimp trimn trimdac
 
 * CMFB phases, cm1 first
 vcm1 cm1 0 pulse({vdd} 0 5u 2n 2n 4.95u 10u)
@@ -52,6 +50,7 @@ vgn gn vcmi 0
 * cells that a configuration listing only the OTA leaves to the deck
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/sampler.spice
+.include $ROOT/cells/trimdac.spice
 .include $ROOT/cells/ota.spice
 
 * OTA, outputs on the probe side

@@ -3,16 +3,14 @@
 * supplies and references
 vnoise_vdd noise_vdd 0 {vdd}
 inoise_iref noise_vdd noise_iref 1u
-xnoise_bias noise_vdd 0 noise_iref noise_vcmin noise_vcmi noise_vcmo_bias noise_ib_gm noise_ib_ota noise_ib_dac bias
+xnoise_bias noise_vdd 0 noise_iref noise_vcmin noise_vcmi noise_vcmo_bias noise_ib_gm noise_ib noise_ib_dac bias
 vnoise_bgm noise_ib_gm noise_vdd 0
-vnoise_bota noise_ib_ota noise_vdd 0
-vnoise_bdac noise_ib_dac noise_vdd 0
 vnoise_vcmo noise_vcmo 0 {vdd/2}
-inoise_ib noise_ib 0 1u
 
-* trim DAC at mid-code
-inoise_trimp noise_vdd noise_trimp 1.5u
-inoise_trimn noise_vdd noise_trimn 1.5u
+* trim DAC at code 16, half unit off, as after the search
+vnoise_bit_on noise_bit_on 0 {vdd}
+vnoise_bit_off noise_bit_off 0 0
+xnoise_dac noise_vdd 0 noise_ib_dac noise_bit_off noise_bit_on noise_bit_off noise_bit_on noise_bit_off noise_bit_on noise_bit_off noise_bit_on noise_bit_on noise_bit_off noise_bit_off noise_bit_on noise_trimp noise_trimn trimdac
 
 * CMFB in its cm1 phase
 vnoise_cm1 noise_cm1 0 {vdd}
