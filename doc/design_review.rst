@@ -287,6 +287,21 @@ The channel at revision 4d060c8 was run on a clean clone (CI green, 29.0 whole-c
      - Failing case
      - Fix
      - Test or run, and result
+   * - N1
+     - serious
+     - THD, set by HD3, read -62.99 dBc at ff, 70 C, 1.62 V and high passives, and -62.12 dBc with a gain of 5.17 at ss, 70 C, 1.62 V and low passives, which the four crossings did not run. The 3 dB margin held at the corners only.
+     - ``make crossings`` runs the thd bench and its gain probe at every combination of the range extremes (N4). DC sweeps of the transconductor with its outputs forced, the gm_cmfb bench and node waveforms of the thd bench found three causes at the hot, low-supply points: the transconductor's common-mode loop balanced 28 to 37 mV high, the pair left its saturation at the high output peak, and the OTA lost gain at its output peaks. The sensing pairs' output halves now drain into a copy of the adjust diode, the sinks are three stacks wide, VCMI follows the pair replica more (0.55 and 0.30 of the two drops), and the OTA and the trim DAC run from 0.8 uA copies (doc/notes.md, Transconductor and Bias).
+     - See N4.
+   * - N2
+     - serious
+     - 200 us of the alias deck at tt took 3705 time points (499 rejected) and 4.2 Newton iterations a point, and the next two drawn blocks add about 3.1 whole-channel ms of calibrate runs and 5 to 10% to every channel bench against a budget of 32.
+     - ``make profile`` counts time points, rejections, iterations and the CPU split of 200 us of the channel with the logic and from sources. Half of the points lie within 100 ns of a clock edge. The sampler's alias bench starts from the logic's requests of a finished search (19% of its CPU time), and the short offset deck solves with KLU and reads its fourth to sixth samples (about 30% of the deck). Device bypass, Gear integration and SAR edges on the clock edges were measured and not taken (doc/notes.md, Simulation time).
+     - ``make profile`` before and after (README, Simulation cost). The clean-clone CI run of 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the rate that ``make cpu-rate`` read beside the same load, against 26. The machine's speed moved by about 30% within the hour, so the figure is uncertain by as much. Open, in signoff/pending.
+   * - N4
+     - fatal
+     - At fs, 70 C, 1.62 V and low passives THD read -58.97 dBc, past the specification's -60, and -58.18 dBc with typical passives. The transconductor's output common mode sat 27.7 mV off VCMI there, and its outputs swung about 0.13 V a side in a window where the plan budgets 0.1 V. The skewed processes, which no configuration or crossing ran, move the pair's and the sinks' headroom apart.
+     - As N1. In this PDK the fs corner gives the lvt pair its smallest VSG (sources at 0.87 V at 70 C), so that point sets the pair's headroom, and at 1.62 V the OTA's gain at the 0.2 V output peaks falls to a third of its gain at zero.
+     - ``make crossings`` on this revision reached 21 of the 32 range extremes: every hot point and five of the eight points at 0 C and 1.62 V. THD reads -61.54 dBc at fs, 70 C, 1.62 V and high passives and -62.93 dBc with low passives, and -63.77 dBc or better at the other 19 (-58.97 dBc before). The sign-off corners read -67.22, -68.57 and -69.12 dBc in CI. The gain probe stays inside 3.057 to 5.469 at the points run. The two fs points short of -63 dBc and the eleven cold points not run stand in signoff/pending.
    * - N3
      - serious
      - After a 100 us clock stop two samples read +402 and +408 mV off with valid high, as P7 found. An rst_n pulse later recalibrates within 1.5 mV.

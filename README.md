@@ -13,56 +13,56 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler and the drawn OTA from their extractions (Magic, capacitance only, the OTA's fingers merged) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The THD and model benches take the logic's requests of a finished search from sources instead (see Simulation cost). The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
 
-The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 6c1998a (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 33b61c5 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.42 dB | 52.34 dB | 52.64 dB | alias |
-| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.066 | 3.413 | 4.880 | alias |
-| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -67.0 dBc | -68.2 dBc | -68.2 dBc | thd |
-| OTA phase margin, least of readout and hold | at least 60 deg | 88.2 deg | 88.4 deg | 88.0 deg | ota_loop |
-| Residual output offset after calibration, seed 38 | at most 8 mV | 0.08 mV | 0.80 mV | 0.76 mV | calibrate |
+| Rejection of 48 and 52 kHz against 1 kHz | at least 30 dB (stretch 40 dB) | 52.51 dB | 52.41 dB | 52.75 dB | alias |
+| Gain at 1 kHz | 3.8 to 4.2 at tt, 3.0 to 5.6 | 4.065 | 3.412 | 4.881 | alias |
+| THD, 1 kHz at 0.8 Vpp out | at most -60 dBc | -67.2 dBc | -68.6 dBc | -69.1 dBc | thd |
+| OTA phase margin, least of readout and hold | at least 60 deg | 88.0 deg | 88.3 deg | 87.9 deg | ota_loop |
+| Residual output offset after calibration, seed 4 | at most 8 mV | 0.94 mV | 0.40 mV | 1.25 mV | calibrate |
 | Calibration yield, 40 seeds, model | at least 38 of 40 (stretch at 5 mV) | | 40 of 40 (40 at 5 mV) | | yield |
-| Model against transistors, 40 kHz against 1 kHz | at most 1 dB | 0.084 dB | 0.074 dB | 0.106 dB | model |
-| Transconductor common-mode loop phase margin | at least 60 deg | 88.7 deg | 88.9 deg | 88.6 deg | gm_cmfb |
+| Model against transistors, 40 kHz against 1 kHz | at most 1 dB | 0.105 dB | 0.092 dB | 0.139 dB | model |
+| Transconductor common-mode loop phase margin | at least 60 deg | 88.9 deg | 89.0 deg | 89.7 deg | gm_cmfb |
 | Start-up, supply ramp to settled samples | at most 200 us | 95 us | 95 us | 95 us | startup |
-| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 172.6 uVrms | | | noise |
-| Supply power | at most 500 uW at tt | 69 uW | | | power |
+| Output noise, 0 to 25 kHz, .noise estimate | at most 200 uVrms at tt | 178.6 uVrms | | | noise |
+| Supply power | at most 500 uW at tt | 70 uW | | | power |
 | Logic testbench failures, calibrations checked | none, at least 32 | 0 of 49 | | | logic |
 | Unknown logic outputs after reset | none | 0 | | | reset |
 | Logic flow: route violations, setup and hold slack | none, at least 0 ns | 0, 2997 ns, 0.159 ns | | | flow |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.40, 52.36 and 52.64 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its alias bench now skips the search and starts from the logic's requests of a finished search, which read 52.39, 52.29 and 52.60 dB at tt, ss_cold and ff_hot on this revision (`signoff sim`, doc/notes.md, Simulation time). The OTA's configuration judges the OTA's phase margin on its extraction: 87.9, 88.5 and 87.6 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.76 and 0.34 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.026% at ss_cold, 0.037% at ff_hot). At this level the figure follows the time step: the same netlist read 0.025% with xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.48, 52.36 and 52.72 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its alias bench skips the search and starts from the logic's requests of a finished search at mid-code (benches/alias_sourced.sp), because its row judges the array and not the calibration. The channel's own alias bench calibrates with the logic first. The OTA's configuration judges the OTA's phase margin on its extraction: 87.7, 88.2 and 87.4 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.85 and 0.42 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.024% at ss_cold, 0.040% at ff_hot). At this level the figure follows the time step: an earlier netlist read 0.037% at the bench's xtrtol 7 and 0.025% at xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
 
-The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (128.8 uV, 215.3 uV with the figure; the figure itself is 167.7 uV from the transconductor and 40.8 uV from the OTA). Seed 38 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, 24.59 mV (tests/cases/worst_seed.toml, from `make mismatch` on this revision).
+The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (132.3 uV, 222.3 uV with the figure; the figure itself is 173.9 uV from the transconductor and 40.7 uV from the OTA). The transconductor's sinks, three stacks wide since this revision, add about 6 uV. Seed 4 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, -17.26 mV (tests/cases/worst_seed.toml, from `make mismatch` on this revision), and the calibrate bench reads -17.27 mV before trim at ss_cold.
 
-The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the short offset deck, its comparator offset from the comparator_offset deck and its trim bit weights from eight codes of the trim DAC (benches/dac_bits.sp), and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.20 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0001 mV for the trim step, whose record comes from the whole sweep.
+The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the short offset deck, its comparator offset from the comparator_offset deck and its trim bit weights from eight codes of the trim DAC (benches/dac_bits.sp), and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.89 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0003 mV for the trim step, whose record comes from the whole sweep.
 
-Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm from 1.54 to 1.77 uS at tt (noise row), the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
+Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm (1.54 to 1.77 uS at tt in the blocks bench of revision 6c1998a) and is caught by the noise row, the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision f25ebfb: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10.1 minutes of wall time on this machine beside other workers' runs.
+doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision f25ebfb, before the transconductor and bias changes of this revision: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10.1 minutes of wall time on this machine beside other runs.
 
-doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt, `signoff sim signoff/rapsic.toml thd --corner tt` and `signoff sim signoff/rapsic.toml alias --corner tt` on revision cf9570e, whose figures equal the table's tt column. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads 0.00 dB of its 0.4 V peak, HD3 -67.0 dB, the tone's even/odd image at 24 kHz -85.7 dB, and every other line lies near -120 dB. The alias run's 48 and 52 kHz tones read 52.42 and 52.69 dB under its 1 kHz reference. Their intervals hold exactly one period of the 2 kHz alias, but the first held sample of each still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
+doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt of the CI run of the table. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads -0.004 dB of its 0.4 V peak, HD3 -67.2 dB, and the median of the other lines lies at -119.5 dB. The alias run's 48 and 52 kHz tones read 52.51 and 52.77 dB under its 1 kHz reference. Each alias interval holds exactly one period of the 2 kHz alias, but its first held sample still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV in a run of revision cf9570e). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
 
 doc/datasheet.md gives the channel to an integrator.
 
-Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, the gain's upper margin at the range crossings, and the crossings that were not rerun on this revision.
+Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, THD margin short of 3 dB at two range extremes, the range extremes that `make crossings` did not reach, CI's simulation cost against the room that the next configurations need, and the locked rows of the blocks that are not drawn yet.
 
 ### Mismatch
 
-`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The table is that run, made on this revision after its last cell, layout and netlist-order change (the new VCMI, the mended array and the drawn OTA in the channel). The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
+`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The table is that run, made on this revision after its last cell and netlist-order change (the transconductor's sensing diode and wider sinks, the new VCMI mix, and the OTA and trim DAC at 0.8 uA) and after the short offset deck's last change. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|
-| Uncalibrated output offset (offset) | -0.86 mV | 9.01 mV | +24.59 mV (seed 38) |
+| Uncalibrated output offset (offset) | -1.32 mV | 7.74 mV | -17.26 mV (seed 4) |
 | Comparator input offset (comparator_offset) | 0.06 mV | 0.97 mV | +2.39 mV |
-| Trim step per code (dac_step) | 3.106 mV | 0.078 mV | 3.262 mV |
-| Largest DNL (dac_step) | 0.14 LSB | 0.08 LSB | 0.40 LSB |
-| Half-LSB unit, on during the search (dac_step) | -1.575 mV | 0.056 mV | -1.682 mV |
+| Trim step per code (dac_step) | 3.058 mV | 0.081 mV | 3.224 mV |
+| Largest DNL (dac_step) | 0.15 LSB | 0.08 LSB | 0.41 LSB |
+| Half-LSB unit, on during the search (dac_step) | -1.550 mV | 0.057 mV | -1.659 mV |
 
-The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high, solves with KLU and reads its fourth to sixth held samples, 132 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: 24.5697 against 24.5850 mV on seed 38 and 6.8941 against 6.9229 mV on seed 7, 0.029 mV apart at most, on this revision. The mismatch record and the table above still come from the fifth to seventh samples (24.5875 and 6.9024 mV on those seeds), read before the deck was shortened.
+The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high, solves with KLU and reads its fourth to sixth held samples, 132 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: -17.259 against -17.267 mV on seed 4 and 0.0574 against 0.0754 mV on seed 7, 0.018 mV apart at most, on this revision.
 
-The bit weights spread 3.9% (bit 0) to 2.5% (bit 4), and about 2.5% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. The common part now takes up all of bit 4's spread, where the previous record left bit 4 0.62% of its own.
+The bit weights spread 4.0% (bit 0) to 2.6% (bit 4), and 2.7% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. The common part takes up all of bit 4's spread. The trim step keeps its value with the OTA and the DAC at 0.8 uA, because both currents scale together.
 
 ### Drawn sampler
 
@@ -92,15 +92,15 @@ layout/ota.py draws the OTA with klayout.db from the primitives in layout/kit.py
 
 ![OTA layout](doc/ota_layout.png)
 
-signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias and the sampler's schematic around it in the ota_loop deck. The extraction against the schematic in that deck (the CI run below and `signoff sim signoff/ota.toml ota_loop --schematic --corner C`, on this revision):
+signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias, the trim DAC at code 16 and the sampler's schematic around it in the ota_loop deck. The OTA takes its 0.8 uA from the bias cell. The extraction in that deck (the CI run of revision 33b61c5):
 
 | Corner | Readout margin | Hold margin | Readout crossing | DC gain |
 |---|---|---|---|---|
-| tt | 89.86 (89.96) deg | 87.90 (88.45) deg | 390.1 (393.3) kHz | 66.37 (66.08) dB |
-| ss_cold | 90.01 (90.09) deg | 88.46 (88.96) deg | 370.3 (373.6) kHz | 66.74 (66.52) dB |
-| ff_hot | 89.79 (89.89) deg | 87.58 (88.16) deg | 403.4 (406.1) kHz | 64.81 (64.50) dB |
+| tt | 89.81 deg | 87.69 deg | 352.6 kHz | 66.32 dB |
+| ss_cold | 89.93 deg | 88.19 deg | 335.2 kHz | 66.86 dB |
+| ff_hot | 89.75 deg | 87.40 deg | 360.7 kHz | 64.13 dB |
 
-The schematic's figures are in parentheses. The drawing costs about 1% of readout crossing and half a degree of hold margin, and adds 0.3 dB of gain.
+On revision 6c1998a, with the OTA at 1 uA, the drawing cost about 1% of readout crossing and half a degree of hold margin against the schematic, and added 0.3 dB of gain (`signoff sim signoff/ota.toml ota_loop --schematic` at each corner). The schematic was not run again at 0.8 uA.
 
 The channel's benches simulate the same extraction with its parallel fingers merged into multiplied devices (scripts/merge_fingers.py, run by `make layout`'s OTA netlist rule), as LVS merges them. Every wiring capacitance stays, and the power bench reads the same current with either netlist at tt. Magic's netlist holds 100 fingers, which cost 20% of CPU time in the power bench against 5% for the merged 37 devices (`signoff sim` of the power bench at tt with each, side by side). Each merged device draws its mismatch once with mult equal to its finger count, so its spread is that of the fingers together.
 
@@ -108,7 +108,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 
 ### Range crossings
 
-`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision had finished the four crossings' benches and thd at 21 of the 32 points, every hot one first, when it was committed, and thd at ff_cold_lv_high_rc, sf_cold_lv_low_rc, sf_cold_lv_high_rc, fs_cold_hv_low_rc, fs_cold_hv_high_rc, ss_cold_hv_low_rc, ss_cold_hv, ff_cold_hv_low_rc, ff_cold_hv_high_rc, sf_cold_hv_low_rc, sf_cold_hv_high_rc was not run. THD reads -69.12 dBc (ff_hot) to -61.54 dBc (fs_hot_lv_high_rc) at those points, within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4679 (ss_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 88.0 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV.
+`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision had finished the four crossings' benches and thd at 21 of the 32 points, every hot one first, when it was committed, and thd at ff_cold_lv_high_rc, sf_cold_lv_low_rc, sf_cold_lv_high_rc, fs_cold_hv_low_rc, fs_cold_hv_high_rc, ss_cold_hv_low_rc, ss_cold_hv, ff_cold_hv_low_rc, ff_cold_hv_high_rc, sf_cold_hv_low_rc, sf_cold_hv_high_rc was not run. THD reads -69.12 dBc (ff_hot) to -61.54 dBc (fs_hot_lv_high_rc) at those points, within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4679 (ss_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 88.0 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV. Those crossing figures ran before the ota_loop deck took the OTA's current from the bias cell (0.8 uA), so their OTA margins are those of the OTA at 1 uA. A second start of the eleven missing points and of the four crossings' benches did not finish before this revision was committed.
 
 ## Getting started
 
@@ -196,14 +196,14 @@ model/rapsic_model.sv is a real-number SystemVerilog model of the channel that r
 |---|---|---|
 | Gm | 1.541 uS | transconductor DC sweep, outputs held at VCMI |
 | Input range of the tanh | 1.59 V | same sweep |
-| CA, CB per side | 7.82, 7.86 pF | AC probes of the extracted sampler, each top plate with its wiring and switches |
-| OA.a, OA.b, OB.a, OB.b | 4.05, 4.05, 4.08, 4.07 pF | same |
-| Cf | 7.55 pF | same, plate and output driven together |
-| Summing node beyond Cf and the read set | 212 fF | same, in a readout |
-| Transconductor output node | 147 fF | transconductor and sampler AC probes and the wire estimate of rapsic_core |
-| OTA open-loop gain | 1902 | OTA at 1 mHz with its loads |
-| Offset at code 16, comparator offset | 0.37 mV, 0.00 mV | dac_step and comparator_offset decks |
-| Trim bits 0 to 4, half unit | 3.27, 6.53, 13.01, 25.93, 51.61, -1.63 mV | dac_step deck |
+| CA, CB per side | 7.87, 7.90 pF | AC probes of the extracted sampler, each top plate with its wiring and switches |
+| OA.a, OA.b, OB.a, OB.b | 4.09, 4.09, 4.11, 4.11 pF | same |
+| Cf | 7.56 pF | same, plate and output driven together |
+| Summing node beyond Cf and the read set | 270 fF | same, in a readout |
+| Transconductor output node | 142 fF | transconductor and sampler AC probes and the wire estimate of rapsic_core |
+| OTA open-loop gain | 2068 | OTA at 1 mHz with its loads |
+| Offset at code 16, comparator offset | 0.14 mV, 0.00 mV | dac_step and comparator_offset decks |
+| Trim bits 0 to 4, half unit | 3.26, 6.50, 12.97, 25.85, 51.45, -1.63 mV | dac_step deck |
 
 The figures are those of the model bench at tt in the CI run (build/signoff/rapsic/spec/model/tt/parameters.json). doc/model_response.png shows the model's response with them against the formula, and doc/notes.md what the model leaves out.
 
@@ -227,33 +227,33 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-On this machine, quiet, the yardstick took 25.7 s before the CI run below, which puts revision 8093f92's channel at 5.18 CPU-minutes per ms (`make cpu-rate`). `.ci/run` on a clean clone of revision 6c1998a with an empty HOME, with nothing else running, then took 21.9 minutes of wall time and 163.2 CPU-minutes on eight cores, which is 31.5 whole-channel ms, within the 32 allowed. An earlier clean-clone run of the same revision, beside which `make crossings` ran for 13 minutes with the machine at up to 20 runs at once, read 178.2 CPU-minutes (34.4 whole-channel ms): the contention raised the CPU time of the runs going then (the alias bench at tt took 609 s there and 568 s here). The reviewers' run of revision 8093f92 took 269 CPU-minutes on a machine at 6.15 (44 whole-channel ms), and the run in this README before it 120 CPU-minutes at 2.05 (59).
+`.ci/run` on a clean clone of revision 33b61c5 with an empty HOME took 26 minutes of wall time and 169.8 CPU-minutes on eight cores, with eleven thd runs and four crossing runs of `make crossings` beside it at nice 15. `make cpu-rate` right after it, with the same runs still beside it, read a yardstick of 31.2 s, which puts revision 8093f92's channel at 6.28 CPU-minutes per ms, so the run is 27.0 whole-channel ms. The machine's speed moved widely within the hour: the same command read a yardstick of 23.2 s (4.67) on the quiet machine 35 minutes earlier, and a quiet clean-clone run of revision 3a0eb2d, whose code equals 33b61c5's but for the ota_loop deck and the OTA noise fixture, took 207.1 CPU-minutes just after that, while one of ddc9ca5 (the same code again) beside four thd runs took 167.2. No quiet run with a yardstick timed beside it was made on this revision, so CI's cost is known here only to about 30%: 27.0 whole-channel ms against the 26 that the next configurations need, and within the 32 allowed only if the yardstick timed beside the run is right. It stands in signoff/pending. The current channel costs 0.71 of revision 8093f92's CPU time per simulated ms in the power bench of that `make cpu-rate`.
 
-CPU time by bench, from `make ci-cost`'s sampling of every process (scripts/cpu_watch.py, summed by scripts/ci_cost.py). Before is revision 8093f92, run on this machine while three other workers loaded it (12 to 16 runs at once, whole-channel ms at about 5.5 CPU-minutes each): its alias and THD runs were stopped by signoff's 30-minute time-out, so their figures are the CPU time up to that point. After is the CI run above.
+CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the last two the CI run of revision 33b61c5 above.
 
-| Configuration and bench | Before, CPU-minutes | Before, whole-channel ms | After, CPU-minutes | After, whole-channel ms |
+| Configuration and bench | Revision 6c1998a, CPU-minutes | Revision 6c1998a, whole-channel ms | This revision, CPU-minutes | This revision, whole-channel ms |
 |---|---|---|---|---|
-| rapsic yield | 75.2 | 13.67 | 37.4 | 7.23 |
-| rapsic thd | 31.2 | 5.67 | 36.4 | 7.02 |
-| sampler alias | 31.5 | 5.72 | 30.9 | 5.96 |
-| rapsic alias | 31.4 | 5.70 | 28.0 | 5.41 |
-| rapsic model | 15.7 | 2.86 | 8.1 | 1.56 |
-| rapsic calibrate | 10.2 | 1.86 | 8.1 | 1.56 |
-| rapsic startup | 4.0 | 0.72 | 3.6 | 0.70 |
-| unsampled (short processes) | 2.3 | 0.42 | 3.6 | 0.69 |
-| rapsic flow | 3.3 | 0.61 | 3.0 | 0.58 |
-| rapsic power | 1.5 | 0.27 | 1.0 | 0.20 |
-| other (.) | 1.2 | 0.23 | 0.9 | 0.18 |
-| ota ota_loop | - | - | 0.7 | 0.14 |
-| rapsic ota_loop | 0.8 | 0.14 | 0.7 | 0.13 |
-| other (build) | 0.3 | 0.06 | 0.4 | 0.09 |
+| rapsic thd | 36.4 | 7.02 | 40.8 | 6.50 |
+| rapsic yield | 37.4 | 7.23 | 33.3 | 5.31 |
+| rapsic alias | 28.0 | 5.41 | 32.0 | 5.09 |
+| sampler alias | 30.9 | 5.96 | 28.1 | 4.47 |
+| rapsic model | 8.1 | 1.56 | 9.8 | 1.55 |
+| rapsic calibrate | 8.1 | 1.56 | 9.2 | 1.47 |
+| rapsic startup | 3.6 | 0.70 | 4.7 | 0.75 |
+| unsampled (short processes) | 3.6 | 0.69 | 3.4 | 0.55 |
+| rapsic flow | 3.0 | 0.58 | 3.4 | 0.54 |
+| rapsic power | 1.0 | 0.20 | 1.4 | 0.22 |
+| other (.) | 0.9 | 0.18 | 1.1 | 0.17 |
+| rapsic ota_loop | 0.7 | 0.13 | 0.9 | 0.14 |
+| ota ota_loop | 0.7 | 0.14 | 0.8 | 0.13 |
+| other (build) | 0.4 | 0.09 | 0.5 | 0.07 |
 | other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 |
-| rapsic faults | 7.2 | 1.30 | 0.1 | 0.01 |
+| rapsic faults | 0.1 | 0.01 | 0.1 | 0.02 |
 | rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 |
+| rapsic gm_cmfb | 0.0 | 0.00 | 0.0 | 0.00 |
 | sampler faults | 0.0 | 0.00 | 0.0 | 0.00 |
-| rapsic gm_cmfb | 0.0 | 0.01 | 0.0 | 0.00 |
-| ota faults | - | - | 0.0 | 0.00 |
-| whole run | 216.0 | 39.27 | 163.2 | 31.51 |
+| ota faults | 0.0 | 0.00 | 0.0 | 0.00 |
+| whole run | 163.2 | 31.51 | 169.8 | 27.04 |
 
 `make profile` runs 200 us of the channel at tt from window 0 with ngspice's `rusage all` read at both ends. The profile bench is the alias deck with the logic in Icarus, the profile_sourced bench the same slice from a calibrated start with the logic's requests from sources, as in the THD, sampler alias and offset decks. Both count the accepted time points by their distance from the last clock edge.
 
@@ -281,6 +281,6 @@ The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 | Short offset deck (yield, mismatch, offset agreement): KLU in place of Sparse | 21% of the deck (42.5 against 54.1 s), 15% of each yield sample |
 | Short offset deck: the fourth to sixth held samples (132 us) in place of the fifth to seventh (152 us) | 13% of the deck, 0.029 mV from the calibrate deck where it read 0.021 mV |
 
-With these cuts the per-bench table above loses 5.9 CPU-minutes of the sampler's alias bench (19% of 30.9) and 8.6 of the yield bench (23% of 37.4: its offset deck was 72% of a sample in `signoff sim` of two seeds, and KLU takes 21% of the deck side by side, the shorter run 13% by its simulated time), 8.9% of the run. A clean-clone `.ci/run` of revision cf9570e read 172.4 CPU-minutes on a machine at 5.94 CPU-minutes per ms (29.0 whole-channel ms), so CI should now take about 157 CPU-minutes there, 26.4 whole-channel ms. The estimate applies these savings to that table's shares. The yield bench on this revision took 39.1 CPU-minutes on this machine beside up to six other runs, which does not compare cleanly with the table's quiet run. `make ci-cost` was not run on this revision, because the machine was shared with up to eight other runs throughout. `make cpu-rate` read 5.71 on this machine, quiet (yardstick 28.4 s).
+The cuts were each measured side by side on single benches before they were taken. The per-bench table above shows what they came to in CI.
 
 A longer maximum time step did not help, because the channel's time points come from its switch edges (doc/notes.md). ngspice cuts its truncation-error tolerance from 7 to 1 for the whole circuit when a deck holds XSPICE devices, which the co-simulated logic brings, so the configurations set it back (`set xtrtol=7` in [spice] init). The THD deck, which has no XSPICE devices now, sets trtol to 1 itself, and the phases bench keeps xtrtol 1, since distortion and edge times move with it. The configurations allow three times signoff's time-outs (patience = 3), because `make test` runs them side by side and on two cores a 2 ms channel transient shares its core.

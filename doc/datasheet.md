@@ -4,7 +4,7 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 A transconductor turns the input into a current, which is integrated on MIM capacitors in 10 us windows. Every 20 us an OTA collects three consecutive windows, weighted 1, 2, 1, onto its feedback capacitor and holds the result. A comparator on the output and a 5-bit successive-approximation search set a trim current in the OTA during calibration.
 
-Every figure below names the run that made it and says whether it comes from the transistors or from the behavioural model. The channel's transistor benches simulate the drawn capacitor array and the drawn OTA from their extractions and every other block on its schematic (with junction areas and estimated wire loads), with the logic in Icarus. CI stands for `signoff run signoff/rapsic.toml` as `.ci/run` made it on a clean clone of revision 6c1998a.
+Every figure below names the run that made it and says whether it comes from the transistors or from the behavioural model. The channel's transistor benches simulate the drawn capacitor array and the drawn OTA from their extractions and every other block on its schematic (with junction areas and estimated wire loads), with the logic in Icarus. CI stands for `signoff run signoff/rapsic.toml` as `.ci/run` made it on a clean clone of revision 33b61c5.
 
 ## Pins
 
@@ -40,27 +40,27 @@ Transistor figures at the three sign-off corners: tt (typical, 1.8 V, 27 C), ss_
 | Parameter | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|
 | Differential gain at 1 kHz | 4.07 | 3.41 | 4.88 | 3.8 to 4.2 at tt, 3.0 to 5.6 | transistors, extracted array and OTA (alias, CI) |
-| Rejection of 48 to 52 kHz against 1 kHz | 52.42 dB | 52.34 dB | 52.64 dB | at least 30 dB | transistors, extracted array and OTA (alias, CI) |
-| 48 kHz against 1 kHz (formula 51.66 dB) | 52.42 dB | 52.34 dB | 52.64 dB | | transistors, extracted array and OTA (alias, CI) |
-| 40 kHz against 1 kHz (formula 22.81 dB) | 23.15 dB | 23.11 dB | 23.21 dB | | transistors, extracted array and OTA (model bench, CI) |
-| 40 kHz against 1 kHz, model | 23.06 dB | 23.04 dB | 23.11 dB | within 1 dB of the transistors | model (model bench, CI) |
-| THD, 1 kHz at 0.8 Vpp output | -67.0 dBc | -68.2 dBc | -68.2 dBc | at most -60 dBc | transistors, extracted array and OTA (thd, CI) |
-| Residual output offset after calibration | 0.08 mV | 0.80 mV | 0.76 mV | at most 8 mV | transistors, extracted array and OTA, with the logic (calibrate, CI) |
-| Output noise, 0 to 25 kHz, .noise estimate | 172.6 uVrms | | | at most 200 uVrms at tt | transistors, schematic (noise, CI) |
-| Sampled noise, left out of the figure above | 128.8 uVrms (215.3 uVrms with it) | | | | estimate from the same run |
-| OTA phase margin, readout and hold | 88.2 deg | 88.4 deg | 88.0 deg | at least 60 deg | transistors, extracted OTA with its switch and capacitor loads (ota_loop, CI) |
-| Transconductor common-mode loop phase margin | 88.7 deg | 88.9 deg | 88.6 deg | at least 60 deg | transistors, schematic (gm_cmfb, CI) |
+| Rejection of 48 to 52 kHz against 1 kHz | 52.51 dB | 52.41 dB | 52.75 dB | at least 30 dB | transistors, extracted array and OTA (alias, CI) |
+| 48 kHz against 1 kHz (formula 51.66 dB) | 52.51 dB | 52.41 dB | 52.75 dB | | transistors, extracted array and OTA (alias, CI) |
+| 40 kHz against 1 kHz (formula 22.81 dB) | 23.19 dB | 23.15 dB | 23.29 dB | | transistors, extracted array and OTA (model bench, CI) |
+| 40 kHz against 1 kHz, model | 23.09 dB | 23.06 dB | 23.15 dB | within 1 dB of the transistors | model (model bench, CI) |
+| THD, 1 kHz at 0.8 Vpp output | -67.2 dBc | -68.6 dBc | -69.1 dBc | at most -60 dBc | transistors, extracted array and OTA (thd, CI) |
+| Residual output offset after calibration | 0.94 mV | 0.40 mV | 1.25 mV | at most 8 mV | transistors, extracted array and OTA, with the logic (calibrate, CI) |
+| Output noise, 0 to 25 kHz, .noise estimate | 178.6 uVrms | | | at most 200 uVrms at tt | transistors, schematic (noise, CI) |
+| Sampled noise, left out of the figure above | 132.3 uVrms (222.3 uVrms with it) | | | | estimate from the same run |
+| OTA phase margin, readout and hold | 88.0 deg | 88.3 deg | 87.9 deg | at least 60 deg | transistors, extracted OTA with its switch and capacitor loads (ota_loop, CI) |
+| Transconductor common-mode loop phase margin | 88.9 deg | 89.0 deg | 89.7 deg | at least 60 deg | transistors, schematic (gm_cmfb, CI) |
 | Start-up from the supply ramp | 95 us | 95 us | 95 us | at most 200 us | transistors, extracted array and OTA (startup, CI) |
-| Supply power, running | 69 uW | | | at most 500 uW at tt | transistors, extracted array and OTA (power, CI) |
+| Supply power, running | 70 uW | | | at most 500 uW at tt | transistors, extracted array and OTA (power, CI) |
 | Calibration yield, 40 mismatch seeds | | 40 of 40 | | at least 38 of 40 | model fed by transistor benches (yield, CI) |
 
-The residual offset is taken on mismatch seed 38, the seed with the largest uncalibrated offset of seeds 1 to 40 at ss_cold (24.59 mV before trim). The noise figure is a .noise estimate of the transconductor, weighted by the sample window, and of the OTA in the 0 to 25 kHz band of the 50 kS/s output. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen on the feedback capacitor and the array's kT/C) is left out of the figure and given beside it.
+The residual offset is taken on mismatch seed 4, the seed with the largest uncalibrated offset of seeds 1 to 40 at ss_cold (-17.26 mV before trim). The noise figure is a .noise estimate of the transconductor, weighted by the sample window, and of the OTA in the 0 to 25 kHz band of the 50 kS/s output. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen on the feedback capacitor and the array's kT/C) is left out of the figure and given beside it.
 
 ## Response
 
 ![response at tt](response_tt.png)
 
-The plot gives the response at tt in dB against 1 kHz, from `make response` on revision f25ebfb. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
+The plot gives the response at tt in dB against 1 kHz, from `make response` on revision f25ebfb, before the transconductor and bias changes that the CI figures above include. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
 
 | Input tone | Transistors | Formula | Model |
 |---|---|---|---|
@@ -82,17 +82,17 @@ The plot gives the response at tt in dB against 1 kHz, from `make response` on r
 | 82 kHz | -16.69 dB | -16.57 dB | -16.65 dB |
 | 92 kHz | -21.93 dB | -21.85 dB | -21.87 dB |
 
-From 2 to 44 kHz the transistors lie under the formula by 0.004 to 0.39 dB, and from 60 to 92 kHz by 0.26 to 0.08 dB. The model follows the transistors within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. Near the null the response is most sensitive to charge outside the 1, 2, 1 weighting. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring is not. The 48 and 52 kHz tones agree with the alias bench, which reads 52.42 and 52.69 dB with the logic's own calibration (CI at tt).
+From 2 to 44 kHz the transistors lie under the formula by 0.004 to 0.39 dB, and from 60 to 92 kHz by 0.26 to 0.08 dB. The model follows the transistors within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. Near the null the response is most sensitive to charge outside the 1, 2, 1 weighting. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring is not. The alias bench of the same revision, with the logic's own calibration, read 52.42 and 52.69 dB at 48 and 52 kHz at tt, and reads 52.51 and 52.77 dB in CI.
 
 ![model response](model_response.png)
 
-This plot shows the model alone with its parameters from the block simulations of the CI run at tt, against the formula. The model bench's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.11 dB at every corner. The transistors attenuate 40 kHz by 23.15 dB at tt in that bench, where the formula gives 22.81 dB.
+This plot shows the model alone with its parameters from the block simulations of the CI run at tt, against the formula. The model bench's attenuation of 40 kHz against 1 kHz agrees with the transistors within 0.14 dB at every corner. The transistors attenuate 40 kHz by 23.19 dB at tt in that bench, where the formula gives 22.81 dB.
 
 ## Output spectrum
 
 ![output spectrum at tt](spectrum_tt.png)
 
-The spectrum on the left is the held output of the thd bench at tt, 1 kHz at 0.8 Vpp, over one whole period of 50 samples with a rectangular window. The tone reads 0.00 dB of its 0.4 V peak and its third harmonic -67.0 dB. Its image at 24 kHz (-85.7 dB) comes from the small difference between the gains of even and odd samples, and every other line lies near -120 dB. The right side shows the held samples of the alias bench's 48 and 52 kHz intervals at tt with their fitted 2 kHz alias, 52.42 and 52.69 dB under the 1 kHz reference. The first samples of each interval (hollow) still carry the end of the previous interval and are left out of the fit. Both runs are `signoff sim` runs at tt on revision cf9570e, whose figures are those of CI.
+The spectrum on the left is the held output of the thd bench at tt, 1 kHz at 0.8 Vpp, over one whole period of 50 samples with a rectangular window. The tone reads 0.00 dB of its 0.4 V peak and its third harmonic -67.2 dB, and the other lines lie near -120 dB. A line at 24 kHz, the tone's image, comes from the small difference between the gains of even and odd samples. The right side shows the held samples of the alias bench's 48 and 52 kHz intervals at tt with their fitted 2 kHz alias, 52.51 and 52.77 dB under the 1 kHz reference. The first samples of each interval (hollow) still carry the end of the previous interval and are left out of the fit. Both runs are those of CI at tt.
 
 ## Mismatch and calibration
 
@@ -100,12 +100,12 @@ The spectrum on the left is the held output of the thd bench at tt, 1 kHz at 0.8
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|
-| Uncalibrated output offset | -0.86 mV | 9.01 mV | +24.59 mV |
+| Uncalibrated output offset | -1.32 mV | 7.74 mV | -17.26 mV |
 | Comparator input offset | 0.06 mV | 0.97 mV | +2.39 mV |
-| Trim step per code | 3.106 mV | 0.078 mV | 3.262 mV |
-| Half-LSB unit during the search | -1.575 mV | 0.056 mV | -1.682 mV |
+| Trim step per code | 3.058 mV | 0.081 mV | 3.224 mV |
+| Half-LSB unit during the search | -1.550 mV | 0.057 mV | -1.659 mV |
 
-The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a short whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. All 40 seeds calibrate to 8 mV or less within 64 clock cycles (44 in every case), and all 40 to 5 mV or less. The largest residual is 3.20 mV (CI).
+The calibration yield is taken by the yield bench on the same 40 seeds at ss_cold: for each seed the channel's offset before trim (a short whole-channel transient), the comparator's offset and the trim DAC's bit weights (short benches) are fed to the model, which runs the logic of rtl/ unchanged. All 40 seeds calibrate to 8 mV or less within 64 clock cycles (44 in every case), and all 40 to 5 mV or less. The largest residual is 3.89 mV (CI).
 
 ![residual histogram](residual_histogram.png)
 
@@ -113,7 +113,7 @@ The calibration yield is taken by the yield bench on the same 40 seeds at ss_col
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power at tt, running | 69.0 uW, the 1 uA reference included | power bench, CI |
+| Supply power at tt, running | 69.9 uW, the 1 uA reference included | power bench, CI |
 | Drawn capacitor array and switches | 554.0 by 363.6 um (0.201 mm²) | layout/sampler.py |
 | Drawn OTA | 111.7 by 150.4 um (0.017 mm²) | layout/ota.py |
 | Logic, placed and routed on sky130hd | 2,067 um² of cells in a 3,771 um² core, 203 cells | flow bench, CI |
