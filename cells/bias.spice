@@ -5,7 +5,7 @@
 XD iref iref d_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for mirror accuracy at 1 uA
 XDR d_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 0.1 V, eases Vt mismatch in the mirrors
 
-* 1 uA sinks, one per block
+* bias sinks, one per block
 XMG ib_gm iref g_deg vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 copy
 XMGR g_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMO ib_ota iref o_deg vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.8 uA: the OTA keeps twice its open-loop gain at the 0.2 V output peaks at 1.62 V and 70 C, where 1 uA put its sinks and cascodes out of saturation
