@@ -74,18 +74,18 @@ Each line is signoff's own verdict for a specification row at a crossing.
 | Crossing | Verdict |
 |---|---|
 | ss_cold_hv | row gm_cmfb_pm, met on the schematic: 89.04 deg (at least 60) at ss_cold_hv |
-| ss_cold_hv | row ota_pm, met on the schematic: 88.3332 deg (at least 60) at ss_cold_hv |
+| ss_cold_hv | row ota_pm, met on the schematic: 88.1792 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row startup, met on the schematic: 95.1 us (at most 200) at ss_cold_hv |
 | ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.68 deg (at least 60) at ff_hot_lv |
-| ff_hot_lv | row ota_pm, met on the schematic: 88.0353 deg (at least 60) at ff_hot_lv |
+| ff_hot_lv | row ota_pm, met on the schematic: 87.8702 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row startup, met on the schematic: 95 us (at most 200) at ff_hot_lv |
 | ff_hot_lv | row thd, met on the schematic: -65.62 dBc (at most -60) at ff_hot_lv |
 | ss_low_rc | row gm_cmfb_pm, met on the schematic: 88.61 deg (at least 60) at ss_low_rc |
-| ss_low_rc | row ota_pm, met on the schematic: 88.0443 deg (at least 60) at ss_low_rc |
+| ss_low_rc | row ota_pm, met on the schematic: 87.8379 deg (at least 60) at ss_low_rc |
 | ss_low_rc | row startup, met on the schematic: 95.1 us (at most 200) at ss_low_rc |
 | ss_low_rc | row thd, met on the schematic: -69.09 dBc (at most -60) at ss_low_rc |
 | ff_high_rc | row gm_cmfb_pm, met on the schematic: 90.41 deg (at least 60) at ff_high_rc |
-| ff_high_rc | row ota_pm, met on the schematic: 88.3726 deg (at least 60) at ff_high_rc |
+| ff_high_rc | row ota_pm, met on the schematic: 88.2296 deg (at least 60) at ff_high_rc |
 | ff_high_rc | row startup, met on the schematic: 95 us (at most 200) at ff_high_rc |
 | ff_high_rc | row thd, met on the schematic: -64.43 dBc (at most -60) at ff_high_rc |
 
@@ -105,21 +105,21 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| tail_vsd_readout_v | 0.9145 | 0.9825 | 0.5605 | 0.9793 |
-| out_cm_readout_v | 0.9986 | 0.8272 | 0.819 | 0.8272 |
-| in_cm_readout_v | 0.6085 | 0.4909 | 0.6031 | 0.4944 |
-| tail_vsd_hold_v | 0.9145 | 0.9825 | 0.5605 | 0.9793 |
-| out_cm_hold_v | 0.9986 | 0.8272 | 0.819 | 0.8272 |
-| in_cm_hold_v | 0.6085 | 0.4909 | 0.6031 | 0.4944 |
-| pm_readout_deg | 89.89 | 89.92 | 89.92 | 89.99 |
-| ugf_readout_hz | 3.341e+05 | 3.486e+05 | 4.063e+05 | 2.859e+05 |
-| pm_hold_deg | 88.33 | 88.03 | 88.04 | 88.37 |
-| ugf_hold_hz | 1.889e+06 | 1.905e+06 | 2.238e+06 | 1.612e+06 |
-| dc_gain_db | 68.36 | 61.69 | 66.69 | 61.76 |
-| pm_deg | 88.33 | 88.03 | 88.04 | 88.37 |
-| cm_step_v | 0.05001 | 0.0499 | 0.04995 | 0.04991 |
+| tail_vsd_readout_v | 0.9325 | 1.004 | 0.5799 | 0.9998 |
+| out_cm_readout_v | 0.9864 | 0.8127 | 0.8067 | 0.8128 |
+| in_cm_readout_v | 0.5963 | 0.4764 | 0.5907 | 0.48 |
+| tail_vsd_hold_v | 0.9325 | 1.004 | 0.5799 | 0.9998 |
+| out_cm_hold_v | 0.9864 | 0.8127 | 0.8067 | 0.8128 |
+| in_cm_hold_v | 0.5963 | 0.4764 | 0.5907 | 0.48 |
+| pm_readout_deg | 89.85 | 89.86 | 89.85 | 89.94 |
+| ugf_readout_hz | 3.037e+05 | 3.13e+05 | 3.621e+05 | 2.604e+05 |
+| pm_hold_deg | 88.18 | 87.87 | 87.84 | 88.23 |
+| ugf_hold_hz | 1.718e+06 | 1.71e+06 | 1.996e+06 | 1.469e+06 |
+| dc_gain_db | 68.33 | 62.21 | 66.87 | 62.19 |
+| pm_deg | 88.18 | 87.87 | 87.84 | 88.23 |
+| cm_step_v | 0.05002 | 0.04992 | 0.04997 | 0.04992 |
 | cm_settle_us | 59.99 | 55.23 | 59.97 | 55.23 |
-| tail_vsd_reset_min_v | 0.9041 | 0.9807 | 0.5502 | 0.9771 |
+| tail_vsd_reset_min_v | 0.9104 | 0.9889 | 0.5578 | 0.9841 |
 
 #### phases
 
