@@ -301,7 +301,7 @@ The channel at revision 4d060c8 was run on a clean clone (CI green, 29.0 whole-c
      - fatal
      - At fs, 70 C, 1.62 V and low passives THD read -58.97 dBc, past the specification's -60, and -58.18 dBc with typical passives. The transconductor's output common mode sat 27.7 mV off VCMI there, and its outputs swung about 0.13 V a side in a window where the plan budgets 0.1 V. The skewed processes, which no configuration or crossing ran, move the pair's and the sinks' headroom apart.
      - As N1. In this PDK the fs corner gives the lvt pair its smallest VSG (sources at 0.87 V at 70 C), so that point sets the pair's headroom, and at 1.62 V the OTA's gain at the 0.2 V output peaks falls to a third of its gain at zero.
-     - ``make crossings`` on this revision reached 21 of the 32 range extremes: every hot point and five of the eight points at 0 C and 1.62 V. THD reads -61.54 dBc at fs, 70 C, 1.62 V and high passives and -62.93 dBc with low passives, and -63.77 dBc or better at the other 19 (-58.97 dBc before). The sign-off corners read -67.22, -68.57 and -69.12 dBc in CI. The gain probe stays inside 3.057 to 5.469 at the points run. The two fs points short of -63 dBc and the eleven cold points not run stand in signoff/pending.
+     - ``make crossings`` on this revision, all 32 range extremes: THD reads -61.54 dBc at fs, 70 C, 1.62 V and high passives and -62.93 dBc with low passives, and -63.77 dBc or better at the other 30 (-58.97 dBc before). The sign-off corners read -67.22, -68.57 and -69.12 dBc in CI. The gain probe reads 3.057 to 5.494, inside the row, with 0.106 of upper margin at ss, 0 C, 1.98 V and low passives, a point the crossings never ran before. The two fs points short of -63 dBc and the gain margin stand in signoff/pending.
    * - N3
      - serious
      - After a 100 us clock stop two samples read +402 and +408 mV off with valid high, as P7 found. An rst_n pulse later recalibrates within 1.5 mV.

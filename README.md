@@ -108,7 +108,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 
 ### Range crossings
 
-`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision had finished the four crossings' benches and thd at 21 of the 32 points, every hot one first, when it was committed, and thd at ff_cold_lv_high_rc, sf_cold_lv_low_rc, sf_cold_lv_high_rc, fs_cold_hv_low_rc, fs_cold_hv_high_rc, ss_cold_hv_low_rc, ss_cold_hv, ff_cold_hv_low_rc, ff_cold_hv_high_rc, sf_cold_hv_low_rc, sf_cold_hv_high_rc was not run. THD reads -69.12 dBc (ff_hot) to -61.54 dBc (fs_hot_lv_high_rc) at those points, within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4679 (ss_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 87.8 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV. The four crossings' benches were run again after the ota_loop deck took the OTA's current from the bias cell, with the same job lines as `make crossings` started by hand, and doc/crossings.md was written by scripts/crossings.py from those logs and the 21 thd points. A second start of the eleven missing thd points did not finish before this revision was committed.
+`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision reached every point, in two starts. THD reads -75.24 dBc (sf_cold_lv_high_rc) to -61.54 dBc (fs_hot_lv_high_rc), within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4939 (ss_cold_hv_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 87.8 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV. The four crossings' benches were run again after the ota_loop deck took the OTA's current from the bias cell, with the same job lines as `make crossings` started by hand, and doc/crossings.md was written by scripts/crossings.py from those logs and the 32 thd points. The eleven thd points that the first start did not reach ran in the same second start.
 
 ## Getting started
 

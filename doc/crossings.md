@@ -31,32 +31,21 @@ The thd testbench at every combination of the extremes. Resistors and capacitors
 | ss_low_rc | ss | 0 C | 1.62 V | low | 5.468 | 0.8003 | -69.09 | met on the schematic |
 | ss_cold | ss | 0 C | 1.62 V | high | 3.416 | 0.7993 | -68.57 | met on the schematic |
 | ff_cold_lv_low_rc | ff | 0 C | 1.62 V | low | 5.154 | 0.8003 | -66.68 | met on the schematic |
-| ff_cold_lv_high_rc | ff | 0 C | 1.62 V | high | - | - | - | no verdict |
-| sf_cold_lv_low_rc | sf | 0 C | 1.62 V | low | - | - | - | no verdict |
-| sf_cold_lv_high_rc | sf | 0 C | 1.62 V | high | - | - | - | no verdict |
-| fs_cold_hv_low_rc | fs | 0 C | 1.98 V | low | - | - | - | no verdict |
-| fs_cold_hv_high_rc | fs | 0 C | 1.98 V | high | - | - | - | no verdict |
-| ss_cold_hv_low_rc | ss | 0 C | 1.98 V | low | - | - | - | no verdict |
-| ss_cold_hv | ss | 0 C | 1.98 V | high | - | - | - | no verdict |
-| ff_cold_hv_low_rc | ff | 0 C | 1.98 V | low | - | - | - | no verdict |
-| ff_cold_hv_high_rc | ff | 0 C | 1.98 V | high | - | - | - | no verdict |
-| sf_cold_hv_low_rc | sf | 0 C | 1.98 V | low | - | - | - | no verdict |
-| sf_cold_hv_high_rc | sf | 0 C | 1.98 V | high | - | - | - | no verdict |
+| ff_cold_lv_high_rc | ff | 0 C | 1.62 V | high | 3.21 | 0.7991 | -65.42 | met on the schematic |
+| sf_cold_lv_low_rc | sf | 0 C | 1.62 V | low | 5.341 | 0.8001 | -74.03 | met on the schematic |
+| sf_cold_lv_high_rc | sf | 0 C | 1.62 V | high | 3.328 | 0.7999 | -75.24 | met on the schematic |
+| fs_cold_hv_low_rc | fs | 0 C | 1.98 V | low | 5.294 | 0.8003 | -69.15 | met on the schematic |
+| fs_cold_hv_high_rc | fs | 0 C | 1.98 V | high | 3.318 | 0.7993 | -67.74 | met on the schematic |
+| ss_cold_hv_low_rc | ss | 0 C | 1.98 V | low | 5.494 | 0.8004 | -67.56 | met on the schematic |
+| ss_cold_hv | ss | 0 C | 1.98 V | high | 3.442 | 0.7993 | -66.54 | met on the schematic |
+| ff_cold_hv_low_rc | ff | 0 C | 1.98 V | low | 5.175 | 0.8002 | -70.11 | met on the schematic |
+| ff_cold_hv_high_rc | ff | 0 C | 1.98 V | high | 3.235 | 0.7993 | -68.42 | met on the schematic |
+| sf_cold_hv_low_rc | sf | 0 C | 1.98 V | low | 5.362 | 0.8003 | -68.33 | met on the schematic |
+| sf_cold_hv_high_rc | sf | 0 C | 1.98 V | high | 3.353 | 0.7993 | -67.06 | met on the schematic |
 
-probe_gain spans 3.057 (ff_high_rc) to 5.468 (ss_low_rc).
+probe_gain spans 3.057 (ff_high_rc) to 5.494 (ss_cold_hv_low_rc).
 out_vpp spans 0.7987 (fs_hot_lv_high_rc) to 0.8005 (ss_hot_lv_low_rc).
-thd_db spans -69.12 (ff_hot) to -61.54 (fs_hot_lv_high_rc).
-At ff_cold_lv_high_rc the run printed no figure. signoff printed: nothing
-At sf_cold_lv_low_rc the run printed no figure. signoff printed: nothing
-At sf_cold_lv_high_rc the run printed no figure. signoff printed: nothing
-At fs_cold_hv_low_rc the run printed no figure. signoff printed: nothing
-At fs_cold_hv_high_rc the run printed no figure. signoff printed: nothing
-At ss_cold_hv_low_rc the run printed no figure. signoff printed: nothing
-At ss_cold_hv the run printed no figure. signoff printed: nothing
-At ff_cold_hv_low_rc the run printed no figure. signoff printed: nothing
-At ff_cold_hv_high_rc the run printed no figure. signoff printed: nothing
-At sf_cold_hv_low_rc the run printed no figure. signoff printed: nothing
-At sf_cold_hv_high_rc the run printed no figure. signoff printed: nothing
+thd_db spans -75.24 (sf_cold_lv_high_rc) to -61.54 (fs_hot_lv_high_rc).
 
 ## Crossings
 
@@ -76,6 +65,7 @@ Each line is signoff's own verdict for a specification row at a crossing.
 | ss_cold_hv | row gm_cmfb_pm, met on the schematic: 89.04 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row ota_pm, met on the schematic: 88.1792 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row startup, met on the schematic: 95.1 us (at most 200) at ss_cold_hv |
+| ss_cold_hv | row thd, met on the schematic: -66.54 dBc (at most -60) at ss_cold_hv |
 | ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.68 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row ota_pm, met on the schematic: 87.8702 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row startup, met on the schematic: 95 us (at most 200) at ff_hot_lv |
@@ -170,13 +160,11 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| held_plus1 | - | 0.3916 | 0.4389 | 0.2463 |
-| held_plus2 | - | 0.392 | 0.4394 | 0.2465 |
-| held_minus1 | - | -0.3874 | -0.4351 | -0.2425 |
-| held_minus2 | - | -0.3884 | -0.4363 | -0.243 |
-| probe_gain | - | 4.873 | 5.468 | 3.057 |
-| tone_amp_v | - | 0.08208 | 0.07315 | 0.1308 |
-| out_vpp | - | 0.8002 | 0.8003 | 0.799 |
-| thd_db | - | -65.62 | -69.09 | -64.43 |
-
-At ss_cold_hv the run printed no figure. signoff printed: nothing
+| held_plus1 | 0.2769 | 0.3916 | 0.4389 | 0.2463 |
+| held_plus2 | 0.2771 | 0.392 | 0.4394 | 0.2465 |
+| held_minus1 | -0.2734 | -0.3874 | -0.4351 | -0.2425 |
+| held_minus2 | -0.274 | -0.3884 | -0.4363 | -0.243 |
+| probe_gain | 3.442 | 4.873 | 5.468 | 3.057 |
+| tone_amp_v | 0.1162 | 0.08208 | 0.07315 | 0.1308 |
+| out_vpp | 0.7993 | 0.8002 | 0.8003 | 0.799 |
+| thd_db | -66.54 | -65.62 | -69.09 | -64.43 |
