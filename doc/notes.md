@@ -107,7 +107,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Cf cannot be probed alone.** Its output plate is always switched to the output or to VCMO, so driving the plate alone drew 5.8 mA through the switch. c_f is taken with the plate and its output driven together.
 - **Model against transistors at 40 kHz.** The first model put 40 kHz 22.81 dB below 1 kHz, as the formula does, while the transistors read 23.45, 23.37 and 23.63 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rapsic.toml model` at each corner, 0.64, 0.56 and 0.82 dB apart, with 1 dB allowed). The transconductor's output node keeps its own capacitance through every window (147 fF a side at tt in the blocks bench: 61 fF of the cell, 56 fF of the array's switches and wiring, 30 fF of wire estimate), so it carries a share of each window's charge into the next, a filter (1 - a)/(1 - a z^-1) with a of about 2%. The model now has that node (c_gm), which took the differences to 0.35, 0.31 and 0.43 dB (CI run of 3113f98). Most of the rest was the drawn array's stub couplings, since mended (see Sampler layout), which took the difference at tt to 0.10 dB.
 - **Offset after a clock stop.** In the operation bench at tt the clock was held low for 102 us. After it returned, two samples were wrong by up to 519 mV, and the samples after them sat 1.15 mV below the tone fitted before the stop until the reset pulse 200 us later (`make operation`). Its cause was not run down, and the calibration that the reset pulse starts removes it. The datasheet asks for a reset pulse after a clock interruption.
-- **THD short of margin away from the crossings.** thd runs at other extremes of the ranges read -58.97 dBc at fs, 70 C, 1.62 V and low passives (gain probe 4.96), -62.12 dBc at ss there and -62.99 dBc at ff with high passives, where the four crossings had kept -63.26 dBc or better, because the crossings never paired the fs devices' low lvt threshold with 70 C and 1.62 V. `make crossings` now runs thd at all 32 extremes, each point in its own signoff sim, four at a time, and doc/crossings.md lists them with signoff's verdict. The candidates of this revision were each run at fs, 70 C, 1.62 V, low passives on a copy of the cells: -59.27 dBc with the wider sinks and the replica-heavy VCMI, -57.48 dBc with the mended common-mode loop added, -59.69 and -59.60 dBc with the old and the present VCMI mix, and -61.61 and -62.93 dBc with the OTA and DAC at 0.8 uA. At ss, 70 C, 1.62 V the last two read -64.78 and -64.77 dBc. The run of `make crossings` on this revision had reached 21 of the 32 points when doc/crossings.md was committed. THD at tt reads -67.22 dBc (gain probe 4.0715), and the alias bench at tt 52.51 dB of rejection with a gain of 4.0652.
+- **THD short of margin away from the crossings.** thd runs at other extremes of the ranges read -58.97 dBc at fs, 70 C, 1.62 V and low passives (gain probe 4.96), -62.12 dBc at ss there and -62.99 dBc at ff with high passives, where the four crossings had kept -63.26 dBc or better, because the crossings never paired the fs devices' low lvt threshold with 70 C and 1.62 V. `make crossings` now runs thd at all 32 extremes, each point in its own signoff sim, four at a time, and doc/crossings.md lists them with signoff's verdict. The candidates of this revision were each run at fs, 70 C, 1.62 V, low passives on a copy of the cells: -59.27 dBc with the wider sinks and the replica-heavy VCMI, -57.48 dBc with the mended common-mode loop added, -59.69 and -59.60 dBc with the old and the present VCMI mix, and -61.61 and -62.93 dBc with the OTA and DAC at 0.8 uA. At ss, 70 C, 1.62 V the last two read -64.78 and -64.77 dBc. The run of `make crossings` on this revision reached every point in two starts, the eleven cold points in the second. THD at tt reads -67.22 dBc (gain probe 4.0715), and the alias bench at tt 52.51 dB of rejection with a gain of 4.0652.
 
 - **OTA benches kept the old bias.** The ota_loop deck and the OTA noise fixture fed the OTA from a 1 uA source and the folding nodes from two 1.5 uA sources, so when the bias cell's OTA and DAC mirrors went to 0.8 uA the ota_pm row and the OTA's part of the noise figure still judged the OTA at its old current (readout crossing 389 kHz at tt on the extraction). Both now take the OTA's current from the bias cell and the folding-node currents from the trim DAC cell at code 16 with the half unit off. The extracted OTA then reads a readout crossing of 353 kHz and a phase margin of 87.69, 88.19 and 87.41 deg at tt, ss_cold and ff_hot, and the OTA's noise part reads 40.7 uV at tt, where it read 40.9 uV (`signoff sim` of ota_loop in signoff/ota.toml and of noise at tt).
 
