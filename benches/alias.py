@@ -15,16 +15,12 @@ REFERENCE = ALIAS_INTERVALS["1"]
 AMPLITUDE = 0.1
 TONES = (("1", 1e3), ("48", 48e3), ("52", 52e3))
 # reference start after window 0 in benches/alias_sourced.sp, which skips the search
-SOURCED_REFERENCE_START = 100e-6
+SOURCED_REFERENCE_START = 40e-6
 
 
 def stimulus():
     """The tones of benches/alias.sp, each in its own interval after window 0."""
-    expression = "0"
-    for name, freq in reversed(TONES):
-        low, high = (f"{(WINDOW0 + edge) * 1e6:.0f}u" for edge in ALIAS_INTERVALS[name])
-        expression = f"(time >= {low} && time < {high}) ? {AMPLITUDE}*sin(2*pi*{freq:.0f}*(time-{low})) : {expression}"
-    return expression
+    return [(AMPLITUDE, freq, *(WINDOW0 + edge for edge in ALIAS_INTERVALS[name])) for name, freq in TONES]
 
 
 def analyse(folder, vdd, sourced=False):

@@ -9,12 +9,22 @@ Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
 * tones after calibration, each in its own interval: 1 kHz, then 48 kHz, then 52 kHz
 .param amp=0.1
 .param t_ref={t_w0+440u} t_a48={t_w0+940u} t_a52={t_w0+1440u} t_end={t_w0+1940u}
-Bdiff vdiff 0 V=(time >= t_ref && time < t_a48) ? amp*sin(2*pi*1e3*(time-t_ref)) : (time >= t_a48 && time < t_a52) ? amp*sin(2*pi*48e3*(time-t_a48)) : (time >= t_a52) ? amp*sin(2*pi*52e3*(time-t_a52)) : 0
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+* Each tone is a SIN source from its interval's start in series with one from the interval's end
+* that cancels it there: the 1 kHz interval is half a period and the 48 kHz one 24 periods. KLU
+* stalls on a behavioural source of time (doc/notes.md, simulation time).
+Vref vdiff vdiff_1 SIN(0 {amp} 1k {t_ref})
+Vref_end vdiff_1 vdiff_2 SIN(0 {amp} 1k {t_a48})
+Va48 vdiff_2 vdiff_3 SIN(0 {amp} 48k {t_a48})
+Va48_end vdiff_3 vdiff_4 SIN(0 {-amp} 48k {t_a52})
+Va52 vdiff_4 0 SIN(0 {amp} 52k {t_a52})
+Vin_cm in_cm 0 0.6
+Ein_p in_p_src in_cm vdiff 0 0.5
+Ein_n in_n_src in_cm vdiff 0 -0.5
 
 .include $ROOT/benches/common/channel.inc
 
+* solve with KLU, about an eighth faster than Sparse here (doc/notes.md, simulation time)
+.options klu
 .tran 0.1u {t_end} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control

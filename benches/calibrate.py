@@ -15,23 +15,25 @@ from rapsic.channel_deck import run_deck as deck_runner
 
 RECORD = ROOT / "tests/cases/worst_seed.toml"
 CAL_END = WINDOW0 + 420e-6
+# amplitude and frequency of each stimulus on the pins
 STIMULI = {
-    "shorted": "0",
-    "dc_plus": "0.1",
-    "dc_minus": "-0.1",
-    "tone": "0.1*sin(2*pi*1e3*time)",
+    "shorted": None,
+    "dc_plus": (0.1, 0.0),
+    "dc_minus": (-0.1, 0.0),
+    "tone": (0.1, 1e3),
 }
 
 
 def gated(name):
     """Stimulus on the pins through the whole calibration, removed once it ends."""
-    if name == "shorted":
-        return "0"
-    return f"(time < {CAL_END * 1e6:.0f}u) ? ({STIMULI[name]}) : 0"
+    if STIMULI[name] is None:
+        return []
+    amplitude, frequency = STIMULI[name]
+    return [(amplitude, frequency, None, CAL_END)]
 
 
-def build_deck(seed, stimulus, stop):
-    return channel_deck("Offset calibration on a mismatch seed", stimulus, stop, seed)
+def build_deck(seed, tones, stop):
+    return channel_deck("Offset calibration on a mismatch seed", tones, stop, seed)
 
 
 def run_deck(deck, folder):
@@ -49,7 +51,7 @@ def compare_seeds(seeds):
     for seed in seeds:
         run = folder / f"seed_{seed}"
         run.mkdir(exist_ok=True)
-        run_deck(build_deck(seed, STIMULI["shorted"], WINDOW0 + FIRST_TRIAL), run)
+        run_deck(build_deck(seed, gated("shorted"), WINDOW0 + FIRST_TRIAL), run)
         offset = held_mean(Channel(run / "channel.txt", vdd), WAIT_SAMPLES) * 1e3
         recorded = float(record["offsets_mv"][str(seed)])
         print(f"seed {seed}: {offset:+.4f} mV here, {recorded:+.4f} mV in the record", flush=True)

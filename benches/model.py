@@ -55,11 +55,10 @@ def main():
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # run the transistors with both tones, the trim at mid-code
-    start = f"{TONE_START * 1e6:.0f}u"
-    tones = " + ".join(f"{AMPLITUDE}*sin(2*pi*{freq:.0f}*(time-{start}))" for freq in FREQUENCIES)
+    tones = [(AMPLITUDE, freq, TONE_START, None) for freq in FREQUENCIES]
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    deck = sourced_deck("Channel with 1 and 40 kHz", f"(time >= {start}) ? ({tones}) : 0", STOP,
+    deck = sourced_deck("Channel with 1 and 40 kHz", tones, STOP,
                         calibrating=False, trim=0b10000, half=0)
     run_deck(deck, transistors, logic=False)
     channel = Channel(transistors / "channel.txt", vdd)

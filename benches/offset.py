@@ -28,7 +28,7 @@ def short_offset(seed, folder, vdd):
 def channel_offset(seed, folder, vdd):
     """Offset before trim in volts from the channel deck with the logic, stopped at the first trial."""
     folder.mkdir(parents=True, exist_ok=True)
-    run_deck(channel_deck("Offset before trim with the logic", "0", WINDOW0 + FIRST_TRIAL, seed), folder)
+    run_deck(channel_deck("Offset before trim with the logic", [], WINDOW0 + FIRST_TRIAL, seed), folder)
     return held_mean(Channel(folder / "channel.txt", vdd), WAIT_SAMPLES)
 
 

@@ -14,6 +14,8 @@ Vin_n in_n_src 0 0.6
 .include $ROOT/benches/common/channel.inc
 
 * eight samples of the running channel, while it waits to calibrate
+* solve with KLU, about an eighth faster than Sparse (doc/notes.md, simulation time)
+.options klu
 .tran 0.1u {t_w0+260u} 0 0.25u
 .save i(vmeas) v(vdd)
 .control

@@ -9,12 +9,15 @@ Vrst rst_src 0 PWL(0 0 12u 0 12.002u {vdd})
 .csparam t_w0={t_w0}
 
 * input at rest, as before the alias bench's tones
-Bdiff vdiff 0 V=0
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+Vdiff vdiff 0 0
+Vin_cm in_cm 0 0.6
+Ein_p in_p_src in_cm vdiff 0 0.5
+Ein_n in_n_src in_cm vdiff 0 -0.5
 
 .include $ROOT/benches/common/channel.inc
 
+* solve with KLU, as the channel benches do
+.options klu
 .tran 0.1u {t_w0+t_slice} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control

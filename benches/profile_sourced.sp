@@ -9,14 +9,15 @@ Vrst rst_src 0 {vdd}
 .csparam t_w0={t_w0}
 
 * input at rest
-Bdiff vdiff 0 V=0
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+Vdiff vdiff 0 0
+Vin_cm in_cm 0 0.6
+Ein_p in_p_src in_cm vdiff 0 0.5
+Ein_n in_n_src in_cm vdiff 0 -0.5
 
 .include $ROOT/benches/common/channel_core.inc
 .include $ROOT/benches/common/requests_calibrated.inc
 
-* Solve with KLU, as every deck without XSPICE devices does
+* solve with KLU, as the channel benches do
 .options klu
 .tran 0.1u {t_w0+t_slice} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)

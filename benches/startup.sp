@@ -13,6 +13,8 @@ Vin_n in_n_src 0 0.6
 
 .include $ROOT/benches/common/channel.inc
 
+* solve with KLU, about an eighth faster than Sparse (doc/notes.md, simulation time)
+.options klu
 .tran 0.1u {t_w0+240u} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control

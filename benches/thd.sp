@@ -6,25 +6,30 @@ Vclk clk_src 0 PULSE(0 {vdd} 2u 2n 2n 4.998u 10u)
 Vrst rst_src 0 {vdd}
 .param t_w0=12u
 
-* gain probe: +probe in windows 8 to 15, -probe in windows 16 to 23
-* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 6, 7 and 10, 11
-* hold probe windows only.
+* gain probe: +probe in windows 1 to 6, -probe in windows 7 to 13
+* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 2, 3 and 5, 6
+* hold probe windows only, each a window after a step of the probe: the transconductor's output
+* node carries about 2% of a window into the next, so a window later its trace is 0.04%. The
+* start from the operating point has settled to about 0.4 mV by gate 2 on the worst mismatch
+* seeds (offset deck), 0.03% of the probe's swing, and less at nominal matching.
 .param probe=0.08 edge=50n
-.param t_plus={t_w0+80u} t_minus={t_w0+160u} t_on={t_w0+240u} t_end={t_w0+1320u}
+.param t_plus={t_w0+10u} t_minus={t_w0+70u} t_on={t_w0+140u} t_end={t_w0+1220u}
 Vprobe vprobe 0 PWL(0 0 {t_plus-edge} 0 {t_plus+edge} {probe} {t_minus-edge} {probe}
 + {t_minus+edge} {-probe} {t_on-edge} {-probe} {t_on+edge} 0)
 .csparam probe={probe}
-.csparam t_read_plus1={t_w0+16u+6*20u+3u}
-.csparam t_read_plus2={t_w0+16u+7*20u+3u}
-.csparam t_read_minus1={t_w0+16u+10*20u+3u}
-.csparam t_read_minus2={t_w0+16u+11*20u+3u}
+.csparam t_read_plus1={t_w0+16u+2*20u+3u}
+.csparam t_read_plus2={t_w0+16u+3*20u+3u}
+.csparam t_read_minus1={t_w0+16u+5*20u+3u}
+.csparam t_read_minus2={t_w0+16u+6*20u+3u}
 .csparam t_pause={t_on-0.5u}
 
-* 1 kHz tone at the amplitude that Vamp holds, set from the probe for 0.8 Vpp at the output
-Vamp vamp 0 0
-Bdiff vdiff 0 V=v(vprobe) + ((time >= t_on) ? v(vamp)*sin(2*pi*1e3*(time-t_on)) : 0)
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
+* 1 kHz tone from t_on in series with the probe, its amplitude set from the probe for 0.8 Vpp at the
+* output; independent and linear sources, since KLU stalls on a behavioural source of time
+.csparam t_on={t_on}
+Vtone vdiff vprobe SIN(0 0 1e3 {t_on})
+Vin_cm in_cm 0 0.6
+Ein_p in_p_src in_cm vdiff 0 0.5
+Ein_n in_n_src in_cm vdiff 0 -0.5
 
 * the channel with the requests of a finished search at mid-code
 * The rows ask for distortion, not for the search, so the logic's requests come from sources and the
@@ -39,6 +44,9 @@ Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
 * figure by 0.21 dB or less at ff_hot and the fast crossings (reltol 1e-4 at twice the CPU time,
 * trtol 0.25 at 1.4 times), so the bench keeps these.
 .options trtol=1
+
+* solve with KLU, about an eighth faster than Sparse here (doc/notes.md, simulation time)
+.options klu
 .tran 0.1u {t_end} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
@@ -48,7 +56,7 @@ run
 
 * read the held gain
 * No name below is set before, so a failed meas leaves it undefined: the lines that use it fail and
-* Vamp stays at 0, which the post script refuses.
+* the tone stays at 0 V, which the post script refuses.
 let held = v(sar_p) - v(sar_n)
 meas tran held_plus1 find held at=$&t_read_plus1
 meas tran held_plus2 find held at=$&t_read_plus2
@@ -61,7 +69,7 @@ echo "probe_gain = $&probe_gain"
 * set the tone for 0.4 V peak and go on
 let tone_amp = 0.4 / probe_gain
 echo "tone_amp_v = $&tone_amp"
-alter vamp dc = $&tone_amp
+alter @vtone[sin] = [ 0 $&tone_amp 1e3 $&t_on ]
 resume
 
 linearize v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)

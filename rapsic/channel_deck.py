@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from rapsic.stimulus import input_sources
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # start of window 0: the second rising clock edge after rst_n rises at 12 us
@@ -25,13 +27,10 @@ Vrst rst_src 0 {reset}
 .param t_w0={window0}
 
 * input on the pins
-Bdiff vdiff 0 V={stimulus}
-Bin_p in_p_src 0 V=0.6+0.5*v(vdiff)
-Bin_n in_n_src 0 V=0.6-0.5*v(vdiff)
-
+{stimulus}
 {core}
 {channel}
-{initial}.tran 0.1u {stop} 0 0.25u
+{initial}{solver}.tran 0.1u {stop} 0 0.25u
 .save v(sar_p) v(sar_n) v(sar_s) v(valid) v(cal_done) v(vdiff)
 .control
 run
@@ -64,10 +63,11 @@ def channel_core():
     return channel
 
 
-def channel_deck(title, stimulus, stop, seed=None):
+def channel_deck(title, tones, stop, seed=None):
     """The channel on its testbench, with every cell from the sign-off netlist and the logic.
 
-    With a seed, the kit's mismatch is switched on and drawn from that seed.
+    tones are the input's, as for rapsic.stimulus.tone_sources. With a seed, the kit's mismatch
+    is switched on and drawn from that seed.
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -77,7 +77,8 @@ def channel_deck(title, stimulus, stop, seed=None):
     logic = (ROOT / "benches/common/logic.inc").read_text().replace("$ROOT/build/rtl/rapsic_logic.vvp", "./rapsic_logic.vvp")
     channel = channel_core() + logic
     body = BODY.format(clock_delay="7u", reset="PWL(0 0 12u 0 12.002u {vdd})", window0=f"{WINDOW0 * 1e6:.0f}u",
-                       stimulus=stimulus, core=core, channel=channel, initial="", stop=f"{stop * 1e6:.1f}u")
+                       stimulus=input_sources(tones), core=core, channel=channel, initial="", solver=KLU,
+                       stop=f"{stop * 1e6:.1f}u")
     if seed is not None:
         header = mismatch_header(header, seed)
     return title + "\n" + header + netlist + body
@@ -128,15 +129,17 @@ CMFB_PHASES = {"xcore.cm1": 1, "xcore.cm1_b": 0, "xcore.cm2": 1, "xcore.cm2_b": 
 # which would otherwise float.
 CMFB_START = "* Start with both CMFB phases high\n.ic {}\n"
 
-# Solve the offset deck with KLU
-# With the input at rest KLU takes the same time steps as Sparse, reads the same offset and saves a
-# fifth of the CPU time. It is slower than Sparse once tones drive the input, and it stops at the
-# first nanosecond in the co-simulated decks (doc/notes.md, simulation time).
+# Solve with KLU
+# KLU takes the same time steps as Sparse and saves about an eighth of the CPU time, in the decks
+# with the logic too, once the input comes from independent sources: a behavioural source whose
+# expression holds time stalled it at the first switch edge (doc/notes.md, simulation time).
 KLU = "* Solve with KLU\n.options klu\n"
 
 
-def sourced_deck(title, stimulus, stop, seed=None, klu=False, **state):
+def sourced_deck(title, tones, stop, seed=None, **state):
     """The channel with the logic's requests from sources; state as for logic_sources.schedule.
+
+    tones are the input's, as for rapsic.stimulus.tone_sources.
 
     Every device line of the channel testbench stays in its order, so a seed draws the same
     mismatch as in channel_deck; only the co-simulated logic and its bridges are replaced.
@@ -154,11 +157,10 @@ def sourced_deck(title, stimulus, stop, seed=None, klu=False, **state):
     channel = channel_core() + "\n* logic requests from sources\n" + sources(events)
 
     initial = CMFB_START.format(" ".join(f"v({node})={vdd * level:.4f}" for node, level in CMFB_PHASES.items()))
-    if klu:
-        initial += KLU
     body = BODY.format(
         clock_delay=f"{SOURCED_CLOCK_DELAY * 1e6:.0f}u", reset="{vdd}", window0=f"{SOURCED_WINDOW0 * 1e6:.0f}u",
-        stimulus=stimulus, core=core, channel=channel, initial=initial, stop=f"{stop * 1e6:.1f}u",
+        stimulus=input_sources(tones), core=core, channel=channel, initial=initial, solver=KLU,
+        stop=f"{stop * 1e6:.1f}u",
     )
     if seed is not None:
         header = mismatch_header(header, seed)
@@ -167,4 +169,4 @@ def sourced_deck(title, stimulus, stop, seed=None, klu=False, **state):
 
 def offset_deck(title, stop, seed=None):
     """The channel waiting to calibrate: trim 10000 with the half unit on, input shorted."""
-    return sourced_deck(title, "0", stop, seed, klu=True)
+    return sourced_deck(title, [], stop, seed)

@@ -64,19 +64,16 @@ def check_group(freqs, record, rate=SAMPLE_RATE):
 
 
 def group_stimulus(groups, start):
-    """An ngspice expression of the groups' tones, each group in its own interval.
+    """The groups' tones for rapsic.stimulus.tone_sources, each group in its own interval.
 
     groups is a list of (tones, record), tones a list of (frequency, amplitude). Each group's
     tones start at its interval's start with zero phase, and the interval lasts the guard and
     the record.
     """
-    expression = "0"
-    edges = group_edges(groups, start)
-    for (tones, _), (begin, _, end) in reversed(list(zip(groups, edges))):
-        low, high = f"{begin * 1e6:.3f}u", f"{end * 1e6:.3f}u"
-        terms = " + ".join(f"{amplitude:g}*sin(2*pi*{freq:.0f}*(time-{low}))" for freq, amplitude in tones)
-        expression = f"(time >= {low} && time < {high}) ? ({terms}) : {expression}"
-    return expression
+    stimulus = []
+    for (tones, _), (begin, _, end) in zip(groups, group_edges(groups, start)):
+        stimulus += [(amplitude, freq, begin, end) for freq, amplitude in tones]
+    return stimulus
 
 
 

@@ -64,24 +64,25 @@ def test_configuration_adds_a_bench_per_seed(tmp_path):
 
 def test_command_stimulus_follows_the_deck():
     # each tone starts where the deck's does, 27 us after time zero plus its interval
-    expression = bench.stimulus()
-    for start, freq in (("467u", 1000), ("967u", 48000), ("1467u", 52000)):
-        assert f"sin(2*pi*{freq}*(time-{start}))" in expression
-    assert "time < 1967u" in expression
+    tones = bench.stimulus()
+    expected = [(0.1, 1e3, 467e-6, 967e-6), (0.1, 48e3, 967e-6, 1467e-6), (0.1, 52e3, 1467e-6, 1967e-6)]
+    assert len(tones) == len(expected)
+    for tone, want in zip(tones, expected):
+        assert tone == pytest.approx(want)
     deck = (ROOT / "benches" / "alias.sp").read_text()
     assert "t_ref={t_w0+440u} t_a48={t_w0+940u} t_a52={t_w0+1440u} t_end={t_w0+1940u}" in deck
     assert ".param amp=0.1" in deck and bench.AMPLITUDE == 0.1
 
 
 def sourced_channel(path, reference=0.4, alias48=0.001, alias52=0.002, vdd=1.8):
-    """A wrdata file of the sourced alias deck: tones from 100 us after window 0 at 12 us, cal_done high."""
+    """A wrdata file of the sourced alias deck: tones from the bench's start after window 0 at 12 us, cal_done high."""
     # count on a 0.1 us grid in whole steps, so every gate edge falls on the same phase
     window0 = 12e-6
     step = np.arange(16120)
     time = step * 0.1e-6
     valid = np.where((step >= 270) & ((step - 270) % 200 < 100), vdd, 0.0)
     gate = np.where((step >= 280) & ((step - 280) % 200 < 20), vdd, 0.0)
-    starts = [window0 + 100e-6 + 500e-6 * k for k in range(3)]
+    starts = [window0 + bench.SOURCED_REFERENCE_START + 500e-6 * k for k in range(3)]
     difference = np.zeros(time.size)
     vdiff = np.zeros(time.size)
     for start, amplitude, freq, tone in zip(starts, (reference, alias48, alias52), (1e3, 2e3, 2e3), (1e3, 48e3, 52e3)):

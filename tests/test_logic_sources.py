@@ -94,13 +94,16 @@ def test_offset_deck_keeps_every_device_line_in_order(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    full = channel_deck.channel_deck("full", "0", 100e-6, seed=3)
+    full = channel_deck.channel_deck("full", [], 100e-6, seed=3)
     short = channel_deck.offset_deck("short", 60e-6, seed=3)
     assert device_lines(full) == device_lines(short)
     assert ".option seed=3" in short and ".param MC_MM_SWITCH=1" in short
     assert "d_cosim" in full and "d_cosim" not in short
-    assert ".options klu" in short and ".options klu" not in full
-    assert ".options klu" not in channel_deck.sourced_deck("tones", "0.1*sin(2*pi*1e3*time)", 60e-6, calibrating=False)
+    assert ".options klu" in short and ".options klu" in full
+    tones = channel_deck.sourced_deck("tones", [(0.1, 1e3, None, None)], 60e-6, calibrating=False)
+    assert ".options klu" in tones and "SIN(0 0.1 1000 0)" in tones
+    # no behavioural source of time, on which KLU stalls
+    assert not re.search(r"(?m)^B", full + short + tones)
     assert ".ic v(xcore.cm1)=1.8000 v(xcore.cm1_b)=0.0000 v(xcore.cm2)=1.8000 v(xcore.cm2_b)=0.0000" in short
 
 

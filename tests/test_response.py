@@ -66,9 +66,11 @@ def test_group_intervals_follow_each_other():
     edges = group_edges(groups, 100e-6)
     assert edges[0] == pytest.approx((100e-6, 160e-6, 1160e-6))
     assert edges[1] == pytest.approx((1160e-6, 1220e-6, 1720e-6))
-    expression = group_stimulus(groups, 100e-6)
-    assert "(time >= 100.000u && time < 1160.000u)" in expression
-    assert "0.03*sin(2*pi*70000*(time-1160.000u))" in expression
+    stimulus = group_stimulus(groups, 100e-6)
+    assert len(stimulus) == sum(len(tones) for tones, _ in groups)
+    first = [tone for tone in stimulus if tone[2] == pytest.approx(100e-6)]
+    assert len(first) == len(groups[0][0]) and all(tone[3] == pytest.approx(1160e-6) for tone in first)
+    assert any(tone[:2] == (0.03, 70e3) and tone[2:] == pytest.approx((1160e-6, 1720e-6)) for tone in stimulus)
 
 
 def held_samples(tones, gains, count, start=172e-6):

@@ -280,6 +280,9 @@ The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 | Sampler configuration: the alias bench from the requests of a finished search (1612 us, no co-simulation) in place of the search (1967 us) | 19% of its CPU time at tt (632 against 780 s) |
 | Short offset deck (yield, mismatch, offset agreement): KLU in place of Sparse | 21% of the deck (42.5 against 54.1 s), 15% of each yield sample |
 | Short offset deck: the fourth to sixth held samples (132 us) in place of the fifth to seventh (152 us) | 13% of the deck, 0.029 mV from the calibrate deck where it read 0.021 mV |
+| Every channel deck: the input from SIN sources in series and linear sources on the pins, in place of behavioural sources of time, so that KLU solves every deck, the co-simulated ones too | 11 to 23% of each bench at tt, every printed figure unchanged (alias 431 against 516 s, sampler's alias 377 against 461 s, thd 550 against 647 s, calibrate 118 against 138 s) |
+| THD: the probe at windows 1 and 7 and the tone from 140 us after window 0 (1232 us) in place of windows 8 and 16 and 240 us (1332 us) | 7.5% of the run, THD -67.20 against -67.22 dBc at tt |
+| Sampler configuration: the reference from two samples after window 0 (1552 us) in place of five (1612 us) | 3.7% of the run, rejection unchanged at tt |
 
 The cuts were each measured side by side on single benches before they were taken. The per-bench table above shows what they came to in CI.
 

@@ -124,9 +124,12 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **The trim weights took a 32-code sweep.** The model and yield benches need only the bit weights, the half unit and the offset at code 16, so they run eight codes (benches/dac_bits.sp, 140 us in place of 390 us). The weights agree with the sweep within 0.005 mV and the half unit within 0.0014 mV at tt (blocks bench). The mismatch record keeps the whole sweep for its DNL.
 - **Where the channel's time points go.** `make profile` runs 200 us of the alias deck at tt from window 0 and reads ngspice's `rusage all` at both ends. On this revision it read 3346 accepted time points (16.7 a microsecond), 519 rejected, 4.81 Newton iterations a point, 69% of the CPU time in device evaluation, 22% in factoring and solving and 365 s of CPU per simulated ms beside one other run. Half the points lie within 100 ns of a clock edge: 1069 in the first 10 ns (the clock's 2 ns ramp, the bridges into and out of Icarus and the request inverters, at steps of about 0.15 ns) and 560 from 10 to 100 ns (the phase drivers' 30 ns delays and the switch edges). After every breakpoint of a source ngspice restarts at a tenth of the gap to the next one and doubles its step about a dozen times back to 0.25 us, so each of the SAR model's four edges a sample costs about 16 points, a fifth of the slice. The same slice from a calibrated start, the requests from sources and Sparse as the solver (a plain-ngspice copy of the deck), read 3293 points, 405 rejected and 4.27 iterations a point, so the co-simulation adds about half an iteration a point and a quarter more rejections.
 - **Bypass moved the rejection.** `.options bypass=1` lets a device keep its last evaluation while its terminal voltages move by less than the convergence tolerance. It cut the alias bench at tt from 698 to 532 s of CPU time (side by side), but moved 48 kHz from 52.42 to 53.29 dB, 52 kHz from 52.69 to 52.50 dB and the even/odd gain term from 0.037 to 0.062%, where the bench's step settings agree within 0.03 dB. It was not taken.
-- **KLU only where the input rests.** KLU stops at the first nanosecond in the co-simulated decks. In the short offset deck (seed 2 at ss_cold with the sampler's fingers merged as below, plain-ngspice copies side by side) it took 42.5 against 54.1 s of CPU time and read the same offset (-2.1872 mV with either), and in the profile slice from a calibrated start it took the same time steps and iterations as Sparse in 48.0 against 61.8 s. `make offset-agreement` with it, still reading the fifth to seventh samples, read 24.587 and 6.9024 mV on seeds 38 and 7 as before, 0.0205 mV from the calibrate deck, and the yield bench's first two seeds read no difference from the mismatch record. With a 1 kHz tone on the input it is slower: 300 us of the sourced alias deck took 135 s with Sparse, and the KLU run was stopped unfinished after 314 s. So the offset deck solves with KLU (yield, mismatch and offset agreement), and the THD, model and alias decks keep Sparse.
+- **KLU only where the input rests (since found wrong, see below).** KLU stops at the first nanosecond in the co-simulated decks. In the short offset deck (seed 2 at ss_cold with the sampler's fingers merged as below, plain-ngspice copies side by side) it took 42.5 against 54.1 s of CPU time and read the same offset (-2.1872 mV with either), and in the profile slice from a calibrated start it took the same time steps and iterations as Sparse in 48.0 against 61.8 s. `make offset-agreement` with it, still reading the fifth to seventh samples, read 24.587 and 6.9024 mV on seeds 38 and 7 as before, 0.0205 mV from the calibrate deck, and the yield bench's first two seeds read no difference from the mismatch record. With a 1 kHz tone on the input it is slower: 300 us of the sourced alias deck took 135 s with Sparse, and the KLU run was stopped unfinished after 314 s. So the offset deck solves with KLU (yield, mismatch and offset agreement), and the THD, model and alias decks keep Sparse.
 - **The sampler's configuration paid for a search it does not judge.** Its alias bench judges the rejection row alone, so it now takes the logic's requests of a finished search from sources (benches/alias_sourced.sp) and starts its 1 kHz reference five samples after window 0, where the channel's alias bench keeps the search. At tt it read 52.39 and 52.69 dB at 48 and 52 kHz against 52.40 and 52.68 dB with the search, in 632 against 780 s of CPU time (side by side). At ff_hot and ss_cold it read 52.60 and 52.29 dB at 48 kHz against 52.64 and 52.36 dB with the search in the CI run of 6c1998a (52.83 and 52.63 dB at 52 kHz), and a start ten samples after window 0 read the same at both corners (plain-ngspice copies of the deck), so the 0.04 and 0.07 dB do not come from the start's settling. They are the run without the search, whose trim stays at mid-code, and they lie on the low side. The even/odd gain term does follow the start (0.007% at tt and 0.011% at ff_hot, 0.037% at ff_hot with the later start), and the sampler's configuration does not judge it.
 - **The short offset deck waited one sample too long.** Its fourth held sample still carries up to 0.05 mV of the start's settling (24.5401 against 24.5850 mV of the calibrate deck on seed 38 at ss_cold), but the mean of the fourth to sixth agrees with the calibrate deck within 0.029 mV on seeds 38 and 7, where the fifth to seventh read 0.021 mV (`make offset-agreement`). The deck now reads the fourth to sixth and stops at 132 us in place of 152 us. With both cuts the yield bench (`signoff sim` on seeds 1 to 40 at ss_cold) calibrates 40 of 40 within 3.19 mV, reads offsets within 0.036 mV of the mismatch record and took 39.1 CPU-minutes beside up to six other runs.
 - **Merging the sampler's fingers did not show.** The extraction's 74 switch fingers merge into 48 devices as the OTA's do, but two side-by-side pairs of the profile slice read 13% less and 10% more CPU time, within the load's noise, and the merge redraws the switches' mismatch (seed 1 moved by 0.045 mV at ss_cold). It was not taken.
 - **Gear integration took more steps.** `.options method=gear` on the profile slice took 4316 time points, 1209 rejected and 5.40 iterations a point, 119 against 80 s of CPU time beside the trapezoidal run (plain-ngspice copies of the profile deck).
 - **Shared SAR edges saved little.** Starting the SAR model's reset 2 ns after its gate opens and ending it at a clock edge removes two of its four step restarts a sample. The profile slice then took 3140 time points against 3346, but 5.01 iterations a point against 4.81, 2% fewer iterations in all, so the SAR timing stays.
+- **KLU stalled on a behavioural source of time, not on tones or on the co-simulation.** Every channel deck put its input on the pins through B sources, and the tones' gates made them expressions of time. A copy of the sampler's alias deck at tt solved with KLU crawled at steps of about 0.1 ns from the first switch edge at 12 us, before any tone, and a 30 us copy with the B sources replaced by constant V sources ran. With each tone as a SIN source from its start in series with one of the opposite sign from its end (rapsic/stimulus.py; tests/test_stimulus.py holds the chain against the tones in ngspice) and the pins from linear E sources about 0.6 V, KLU took the same 6813 time points and 29660 iterations as Sparse on 300 us of that deck, in 44.0 and 43.3 s against 50.2 and 50.4 s (four plain-ngspice copies at once), and a 30 us slice of the co-simulated profile deck ran with KLU in 10.3 against 12.1 s. Every channel deck now takes its input from such sources and solves with KLU. `signoff sim` of each bench at tt, this revision beside the previous one on the same machine: alias 431 against 516 s of CPU, the sampler's alias 377 against 461 s, thd 550 against 647 s, calibrate 118 against 138 s, model 131 against 152 s, startup 57 against 74 s and power 65 against 73 s, 11 to 23% less, and every figure the benches print identical to its last digit (rejection 52.51 and 52.77 dB, gain 4.0652, even/odd 0.0371%, probe gain 4.0715, THD -67.22 dBc, residual 0.9375 mV, model error 0.105 dB, settling 95 us, power 69.941 uW).
+- **The THD bench's probe waited longer than it needed.** It stepped the probe at windows 8 and 16 and read gates 6, 7, 10 and 11, 240 us after window 0. A window after each step the transconductor's output node keeps 0.04% of the step, and the start from the operating point has settled to about 0.4 mV by gate 2 on the worst mismatch seeds of the offset deck. The probe now steps at windows 1 and 7 and reads gates 2, 3, 5 and 6, and the tone starts 140 us after window 0, which takes 100 of the bench's 1332 us. At tt the probe gain read 4.0678 against 4.0715, the output 0.8003 against 0.7996 Vpp and THD -67.20 against -67.22 dBc (`signoff sim` of thd at tt on copies of both decks with KLU).
+- **The sampler's alias bench waited five samples for its reference.** Its reference now starts two samples after window 0 (40 us in place of 100 us, 4% of the run). At tt the rejection read 52.48 and 52.77 dB at 48 and 52 kHz, as before, and the gain 4.0641 against 4.0644; the even/odd term, which this configuration does not judge, read 0.041% against 0.008%, since it follows the reference's start (`signoff sim signoff/sampler.toml alias` at tt on copies of both decks).
