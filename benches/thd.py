@@ -13,7 +13,7 @@ from rapsic.spectrum import thd_db
 
 TARGET_VPP = 0.8
 TOLERANCE = 0.05
-TONE_START = 140e-6
+TONE_START = 180e-6
 SAMPLES = 50
 
 

@@ -6,21 +6,21 @@ Vclk clk_src 0 PULSE(0 {vdd} 2u 2n 2n 4.998u 10u)
 Vrst rst_src 0 {vdd}
 .param t_w0=12u
 
-* gain probe: +probe in windows 1 to 6, -probe in windows 7 to 13
-* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 2, 3 and 5, 6
-* hold probe windows only, each a window after a step of the probe: the transconductor's output
-* node carries about 2% of a window into the next, so a window later its trace is 0.04%. The
-* start from the operating point has settled to about 0.4 mV by gate 2 on the worst mismatch
-* seeds (offset deck), 0.03% of the probe's swing, and less at nominal matching.
+* gain probe: +probe in windows 2 to 9, -probe in windows 10 to 17
+* The held samples of windows 2n-2 to 2n are read 3 us into SAR gate n, so gates 3, 4 and 7, 8
+* hold probe windows only, two windows after each step of the probe as before this revision, when
+* the probe started at window 8: a step settles by about 1 mV over the next windows. The start from
+* the operating point has settled within 0.02 mV by gate 3 on mismatch seeds 1 and 2 at ss_cold
+* (offset deck).
 .param probe=0.08 edge=50n
-.param t_plus={t_w0+10u} t_minus={t_w0+70u} t_on={t_w0+140u} t_end={t_w0+1220u}
+.param t_plus={t_w0+20u} t_minus={t_w0+100u} t_on={t_w0+180u} t_end={t_w0+1260u}
 Vprobe vprobe 0 PWL(0 0 {t_plus-edge} 0 {t_plus+edge} {probe} {t_minus-edge} {probe}
 + {t_minus+edge} {-probe} {t_on-edge} {-probe} {t_on+edge} 0)
 .csparam probe={probe}
-.csparam t_read_plus1={t_w0+16u+2*20u+3u}
-.csparam t_read_plus2={t_w0+16u+3*20u+3u}
-.csparam t_read_minus1={t_w0+16u+5*20u+3u}
-.csparam t_read_minus2={t_w0+16u+6*20u+3u}
+.csparam t_read_plus1={t_w0+16u+3*20u+3u}
+.csparam t_read_plus2={t_w0+16u+4*20u+3u}
+.csparam t_read_minus1={t_w0+16u+7*20u+3u}
+.csparam t_read_minus2={t_w0+16u+8*20u+3u}
 .csparam t_pause={t_on-0.5u}
 
 * 1 kHz tone from t_on in series with the probe, its amplitude set from the probe for 0.8 Vpp at the

@@ -262,10 +262,12 @@ CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_
 | profile, before the cuts below (`signoff sim` of the bench at tt on cf9570e, beside `make cpu-rate`) | 3346 | 519 | 4.81 | 69% | 22% | 9% | 365 |
 | profile_sourced with Sparse, before (plain-ngspice copy, side by side with the next row) | 3293 | 405 | 4.27 | 69% | 22% | 9% | 309 |
 | profile_sourced with KLU, after (plain-ngspice copy) | 3293 | 405 | 4.27 | 76% | 13% | 12% | 240 |
-| profile, after (`make profile` on this revision, four other runs on the machine) | 3346 | 519 | 4.81 | 71% | 19% | 9% | 256 |
-| profile_sourced, after (the same `make profile`) | 3293 | 405 | 4.27 | 75% | 12% | 12% | 173 |
+| profile, after the cuts of revision 33b61c5 (`make profile` there, four other runs on the machine) | 3346 | 519 | 4.81 | 71% | 19% | 9% | 256 |
+| profile_sourced, after them (the same `make profile`) | 3293 | 405 | 4.27 | 75% | 12% | 12% | 173 |
+| profile, with every deck's input from independent sources and KLU (`make profile` on revision 0ecb650, nine other runs on the machine) | 3361 | 532 | 4.88 | 74% | 13% | 13% | 274 |
+| profile_sourced, the same (the same `make profile`) | 3293 | 405 | 4.27 | 76% | 13% | 12% | 244 |
 
-Half of the slice's points lie within 100 ns of a clock edge, where the bridges, the request inverters and the phase drivers switch, and each of the SAR model's four edges a sample costs about 16 more. The CPU time per simulated ms follows the machine's load (the profile bench read 256 to 403 s per ms on the same cells as other runs came and went), while the counts do not, so compare CPU times only side by side. None of the cuts below changes the co-simulated slice. Three changes that would have thinned it were measured and not taken (doc/notes.md): device bypass moved the rejection by 0.9 dB, Gear integration took 29% more time points, and SAR edges shared with the clock saved 2% of the iterations.
+Half of the slice's points lie within 100 ns of a clock edge, where the bridges, the request inverters and the phase drivers switch, and each of the SAR model's four edges a sample costs about 16 more. The CPU time per simulated ms follows the machine's load (the profile bench read 256 to 403 s per ms on the same cells as other runs came and went), while the counts do not, so compare CPU times only side by side. With KLU the co-simulated slice takes 15 more time points and 0.07 more iterations a point, and factoring and solving fall from 19 to 13% of its CPU time; the two KLU rows ran beside nine other runs, so their CPU time per ms compares with neither row above. Three changes that would have thinned it were measured and not taken (doc/notes.md): device bypass moved the rejection by 0.9 dB, Gear integration took 29% more time points, and SAR edges shared with the clock saved 2% of the iterations.
 
 The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 
@@ -281,7 +283,7 @@ The cuts, each measured before it was taken (doc/notes.md, Simulation time):
 | Short offset deck (yield, mismatch, offset agreement): KLU in place of Sparse | 21% of the deck (42.5 against 54.1 s), 15% of each yield sample |
 | Short offset deck: the fourth to sixth held samples (132 us) in place of the fifth to seventh (152 us) | 13% of the deck, 0.029 mV from the calibrate deck where it read 0.021 mV |
 | Every channel deck: the input from SIN sources in series and linear sources on the pins, in place of behavioural sources of time, so that KLU solves every deck, the co-simulated ones too | 11 to 23% of each bench at tt, every printed figure unchanged (alias 431 against 516 s, sampler's alias 377 against 461 s, thd 550 against 647 s, calibrate 118 against 138 s) |
-| THD: the probe at windows 1 and 7 and the tone from 140 us after window 0 (1232 us) in place of windows 8 and 16 and 240 us (1332 us) | 7.5% of the run, THD -67.20 against -67.22 dBc at tt |
+| THD: the probe at windows 2 and 10 and the tone from 180 us after window 0 (1272 us) in place of windows 8 and 16 and 240 us (1332 us), each read still two windows after its step | 4.5% of the run, probe gain 4.0711 against 4.0715 and THD -67.22 dBc at tt, as before |
 | Sampler configuration: the reference from two samples after window 0 (1552 us) in place of five (1612 us) | 3.7% of the run, rejection unchanged at tt |
 
 The cuts were each measured side by side on single benches before they were taken. The per-bench table above shows what they came to in CI.

@@ -131,5 +131,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Gear integration took more steps.** `.options method=gear` on the profile slice took 4316 time points, 1209 rejected and 5.40 iterations a point, 119 against 80 s of CPU time beside the trapezoidal run (plain-ngspice copies of the profile deck).
 - **Shared SAR edges saved little.** Starting the SAR model's reset 2 ns after its gate opens and ending it at a clock edge removes two of its four step restarts a sample. The profile slice then took 3140 time points against 3346, but 5.01 iterations a point against 4.81, 2% fewer iterations in all, so the SAR timing stays.
 - **KLU stalled on a behavioural source of time, not on tones or on the co-simulation.** Every channel deck put its input on the pins through B sources, and the tones' gates made them expressions of time. A copy of the sampler's alias deck at tt solved with KLU crawled at steps of about 0.1 ns from the first switch edge at 12 us, before any tone, and a 30 us copy with the B sources replaced by constant V sources ran. With each tone as a SIN source from its start in series with one of the opposite sign from its end (rapsic/stimulus.py; tests/test_stimulus.py holds the chain against the tones in ngspice) and the pins from linear E sources about 0.6 V, KLU took the same 6813 time points and 29660 iterations as Sparse on 300 us of that deck, in 44.0 and 43.3 s against 50.2 and 50.4 s (four plain-ngspice copies at once), and a 30 us slice of the co-simulated profile deck ran with KLU in 10.3 against 12.1 s. Every channel deck now takes its input from such sources and solves with KLU. `signoff sim` of each bench at tt, this revision beside the previous one on the same machine: alias 431 against 516 s of CPU, the sampler's alias 377 against 461 s, thd 550 against 647 s, calibrate 118 against 138 s, model 131 against 152 s, startup 57 against 74 s and power 65 against 73 s, 11 to 23% less, and every figure the benches print identical to its last digit (rejection 52.51 and 52.77 dB, gain 4.0652, even/odd 0.0371%, probe gain 4.0715, THD -67.22 dBc, residual 0.9375 mV, model error 0.105 dB, settling 95 us, power 69.941 uW).
-- **The THD bench's probe waited longer than it needed.** It stepped the probe at windows 8 and 16 and read gates 6, 7, 10 and 11, 240 us after window 0. A window after each step the transconductor's output node keeps 0.04% of the step, and the start from the operating point has settled to about 0.4 mV by gate 2 on the worst mismatch seeds of the offset deck. The probe now steps at windows 1 and 7 and reads gates 2, 3, 5 and 6, and the tone starts 140 us after window 0, which takes 100 of the bench's 1332 us. At tt the probe gain read 4.0678 against 4.0715, the output 0.8003 against 0.7996 Vpp and THD -67.20 against -67.22 dBc (`signoff sim` of thd at tt on copies of both decks with KLU).
+- **The THD bench's probe waited longer than it needed.** It stepped the probe at windows 8 and 16 and read gates 6, 7, 10 and 11, two windows after each step, and the tone started 240 us after window 0. The start from the operating point has settled within 0.02 mV by gate 3 on mismatch seeds 1 and 2 at ss_cold (offset deck), so the probe now steps at windows 2 and 10 and reads gates 3, 4, 7 and 8, still two windows after each step, and the tone starts 180 us after window 0, 60 of the bench's 1332 us fewer. One window after each step was tried first (windows 1 and 7, tone at 140 us): the probe gain at tt read 4.0678 against 4.0715, because a step still settles by about 1 mV over the following windows (the old run's two samples of each sign differ by 0.35 and 0.75 mV), and that would have moved every gain of the crossings' table by 0.1%.
 - **The sampler's alias bench waited five samples for its reference.** Its reference now starts two samples after window 0 (40 us in place of 100 us, 4% of the run). At tt the rejection read 52.48 and 52.77 dB at 48 and 52 kHz, as before, and the gain 4.0641 against 4.0644; the even/odd term, which this configuration does not judge, read 0.041% against 0.008%, since it follows the reference's start (`signoff sim signoff/sampler.toml alias` at tt on copies of both decks).
