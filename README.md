@@ -40,7 +40,7 @@ The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It 
 
 Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, are caught: a tail degeneration of 33 um for 330 um, which also moves the model's Gm (1.54 to 1.77 uS at tt in the blocks bench of revision 6c1998a) and is caught by the noise row, the adjust sinks' degeneration typed as 75 um for 750 um (noise row), one overlap unit wired to the other half of its pair (LVS of the sampler), one finger of the OTA's p-side NMOS cascode on the other folding node (LVS of the OTA), and the half-LSB unit dropped one decision early (logic_bench row).
 
-doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision f25ebfb, before the transconductor and bias changes of this revision: 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.34 dB under it at 40 and 52 kHz and 0.73 dB under it at 48 kHz. The model follows them within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10.1 minutes of wall time on this machine beside other runs.
+doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision 4e71af3, whose cells are this revision's (the later revisions changed only how the benches write their input sources and which solver they use, with every printed figure unchanged): 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.39 dB under it at 40 kHz, 0.43 dB at 52 kHz and 0.81 dB at 48 kHz. The model follows them within 0.15 dB at every tone but 48 kHz, where it reads 0.51 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10 minutes of wall time on this machine beside other runs.
 
 doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt of the CI run of the table. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads -0.004 dB of its 0.4 V peak, HD3 -67.2 dB, and the median of the other lines lies at -119.5 dB. The alias run's 48 and 52 kHz tones read 52.51 and 52.77 dB under its 1 kHz reference. Each alias interval holds exactly one period of the 2 kHz alias, but its first held sample still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV in a run of revision cf9570e). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
 
@@ -50,7 +50,7 @@ Rows and figures that are not met stand in [signoff/pending](signoff/pending), w
 
 ### Mismatch
 
-`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The table is that run, made on this revision after its last cell and netlist-order change (the transconductor's sensing diode and wider sinks, the new VCMI mix, and the OTA and trim DAC at 0.8 uA) and after the short offset deck's last change. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
+`make mismatch` runs the offset, comparator_offset and dac_step benches on mismatch seeds 1 to 40 at ss_cold and writes tests/cases/mismatch_ss_cold.toml and tests/cases/worst_seed.toml from that one run. The table is that run, made on revision 0ecb650, after the last cell and netlist-order change (the transconductor's sensing diode and wider sinks, the new VCMI mix, and the OTA and trim DAC at 0.8 uA) and after the decks' last change (the input from independent sources, KLU in every deck). It read every figure of the run before that change again, but for two seeds' offsets, which moved by 0.0001 mV. The DAC figures are taken with the half-LSB unit off, as the channel keeps it after calibration.
 
 | Figure | Mean | Sigma | Worst |
 |---|---|---|---|

@@ -60,29 +60,29 @@ The residual offset is taken on mismatch seed 4, the seed with the largest uncal
 
 ![response at tt](response_tt.png)
 
-The plot gives the response at tt in dB against 1 kHz, from `make response` on revision f25ebfb, before the transconductor and bias changes that the CI figures above include. The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.075 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
+The plot gives the response at tt in dB against 1 kHz, from `make response` on revision 4e71af3, whose cells are those of the CI figures above (later revisions changed only how the benches' input sources are written and which solver they use, which leaves every printed figure unchanged; doc/notes.md, Simulation time). The transistors take 17 tones from 2 to 92 kHz in four groups, each group in its own interval of a run, and the tones of a group together stay within the 0.2 Vpp full-scale input. Every record holds whole periods of the aliases of its tones, and no tone's alias falls on DC, on another tone's alias or on another tone's second or third harmonic. The model takes each tone alone, with its parameters from the block simulations at tt. The shaded band from 48 to 52 kHz is the one that aliases into 0 to 2 kHz. The gain at 1 kHz is 4.073 on the transistors and 4.069 on the model. The transistor runs take the logic's requests of a finished search at mid-code from sources, where the alias bench calibrates with the logic and reads 4.066.
 
 | Input tone | Transistors | Formula | Model |
 |---|---|---|---|
 | 2 kHz | -0.03 dB | -0.03 dB | -0.03 dB |
 | 5 kHz | -0.26 dB | -0.24 dB | -0.25 dB |
-| 11 kHz | -1.28 dB | -1.22 dB | -1.25 dB |
-| 16 kHz | -2.74 dB | -2.65 dB | -2.72 dB |
-| 23 kHz | -5.89 dB | -5.75 dB | -5.88 dB |
-| 29 kHz | -9.93 dB | -9.73 dB | -9.91 dB |
-| 36 kHz | -17.06 dB | -16.76 dB | -16.99 dB |
-| 38 kHz | -19.83 dB | -19.52 dB | -19.76 dB |
-| 40 kHz | -23.15 dB | -22.81 dB | -23.06 dB |
-| 44 kHz | -32.44 dB | -32.05 dB | -32.32 dB |
-| 48 kHz | -52.39 dB | -51.66 dB | -51.94 dB |
-| 52 kHz | -52.70 dB | -52.35 dB | -52.63 dB |
-| 60 kHz | -26.59 dB | -26.33 dB | -26.59 dB |
-| 68 kHz | -19.13 dB | -18.89 dB | -19.09 dB |
-| 70 kHz | -18.11 dB | -17.91 dB | -18.09 dB |
-| 82 kHz | -16.69 dB | -16.57 dB | -16.65 dB |
+| 11 kHz | -1.29 dB | -1.22 dB | -1.26 dB |
+| 16 kHz | -2.76 dB | -2.65 dB | -2.73 dB |
+| 23 kHz | -5.91 dB | -5.75 dB | -5.89 dB |
+| 29 kHz | -9.96 dB | -9.73 dB | -9.92 dB |
+| 36 kHz | -17.10 dB | -16.76 dB | -17.01 dB |
+| 38 kHz | -19.87 dB | -19.52 dB | -19.79 dB |
+| 40 kHz | -23.20 dB | -22.81 dB | -23.09 dB |
+| 44 kHz | -32.49 dB | -32.05 dB | -32.35 dB |
+| 48 kHz | -52.47 dB | -51.66 dB | -51.97 dB |
+| 52 kHz | -52.78 dB | -52.35 dB | -52.66 dB |
+| 60 kHz | -26.64 dB | -26.33 dB | -26.61 dB |
+| 68 kHz | -19.16 dB | -18.89 dB | -19.11 dB |
+| 70 kHz | -18.15 dB | -17.91 dB | -18.11 dB |
+| 82 kHz | -16.71 dB | -16.57 dB | -16.66 dB |
 | 92 kHz | -21.93 dB | -21.85 dB | -21.87 dB |
 
-From 2 to 44 kHz the transistors lie under the formula by 0.004 to 0.39 dB, and from 60 to 92 kHz by 0.26 to 0.08 dB. The model follows the transistors within 0.12 dB at every tone but 48 kHz, where it reads 0.45 dB above them. Near the null the response is most sensitive to charge outside the 1, 2, 1 weighting. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring is not. The alias bench of the same revision, with the logic's own calibration, read 52.42 and 52.69 dB at 48 and 52 kHz at tt, and reads 52.51 and 52.77 dB in CI.
+From 2 to 44 kHz the transistors lie under the formula by 0.004 to 0.44 dB, and from 60 to 92 kHz by 0.31 to 0.08 dB. The model follows the transistors within 0.15 dB at every tone but 48 kHz, where it reads 0.51 dB above them. Near the null the response is most sensitive to charge outside the 1, 2, 1 weighting. The charge that the transconductor's own output capacitance carries from one window into the next is in the model. The transconductor's output conductance acting on the array's wiring is not. The alias bench, with the logic's own calibration, reads 52.51 and 52.77 dB at 48 and 52 kHz at tt in CI.
 
 ![model response](model_response.png)
 
