@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rapsic.channel import Channel
-from rapsic.spectrum import thd_db
+from rapsic.spectrum import even_odd_gain, thd_db
 
 TARGET_VPP = 0.8
 TOLERANCE = 0.05
@@ -42,7 +42,7 @@ def main():
     times, values = channel.between(start, start + 1100e-6, guard=3)
     if times.size < SAMPLES:
         raise SystemExit(f"only {times.size} samples after the tone settled")
-    values = values[:SAMPLES]
+    times, values = times[:SAMPLES], values[:SAMPLES]
 
     # check the swing before judging distortion
     peak_to_peak = swing_vpp(values)
@@ -52,6 +52,10 @@ def main():
     except ValueError as error:
         raise SystemExit(str(error))
     print(f"thd_db = {thd_db(values, 50e3, 1e3, harmonics=9):.2f}")
+
+    # the gain difference between even and odd samples, from the same whole period at this bench's
+    # finer time steps (the alias bench reads it from half a period after its calibration)
+    print(f"even_odd_gain_pct = {even_odd_gain(times, values, 1e3) * 100:.4f}")
 
 
 if __name__ == "__main__":

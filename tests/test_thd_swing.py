@@ -1,4 +1,4 @@
-"""Tests of the output swing check of the thd testbench"""
+"""Tests of the output swing check and the even/odd gain of the thd testbench"""
 
 import importlib.util
 from pathlib import Path
@@ -53,3 +53,14 @@ def test_post_script_fails_without_a_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(OSError):
         thd_post.main()
+
+
+def test_even_odd_gain_of_the_record_beside_its_harmonics():
+    # a 0.02% gain split either way, with HD2, HD3 and an alternating offset in the same 50 samples
+    times = np.arange(50) / 50e3
+    sign = (-1.0) ** np.arange(50)
+    for split in (1e-4, -1e-4):
+        values = (0.4 * (1 + split * sign) * np.sin(2 * np.pi * 1e3 * times + 0.4)
+                  + 2e-4 * np.sin(2 * np.pi * 3e3 * times) + 1e-5 * np.sin(2 * np.pi * 2e3 * times)
+                  + 0.002 + 3e-4 * sign)
+        assert thd_post.even_odd_gain(times, values, 1e3) == pytest.approx(2e-4, rel=1e-6)
