@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from rapsic.blocks import SimulationError, model_parameters  # noqa: E402
 from rapsic.channel import Channel  # noqa: E402
 from rapsic.channel_deck import SOURCED_WINDOW0, WINDOW0, run_deck, sourced_deck  # noqa: E402
 from rapsic.model import compile_model, run_model  # noqa: E402
+from rapsic.provenance import revision  # noqa: E402
 from rapsic.response import GUARD, check_group, group_edges, group_gains, group_record, group_stimulus  # noqa: E402
 from rapsic.spectrum import tone_amplitudes  # noqa: E402
 
@@ -43,15 +43,6 @@ LAST_SAMPLE = 7e-6
 # The record interpolates the source between time points up to 0.25 us apart, which reads a
 # 92 kHz tone 0.15% low, so the check of the pins allows 0.5%.
 SOURCE_TOLERANCE = 5e-3
-
-
-def revision():
-    """The project's revision, marked where the worktree holds changes."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=7"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise SystemExit(f"git could not name the revision: {result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 def stop_time(groups, start):

@@ -3,7 +3,6 @@
 import argparse
 import importlib.util
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rapsic.channel import ALIAS_INTERVALS, Channel  # noqa: E402
+from rapsic.provenance import revision  # noqa: E402
 from rapsic.spectrum import line_spectrum, rejection_db, tone_amplitude, tone_fit, whole_periods  # noqa: E402
 
 FULL_SCALE = 0.4
@@ -44,14 +44,6 @@ def run_command(folder):
     if "signoff" in parts and parts[parts.index("signoff") + 1] == "rapsic" and parts[parts.index("signoff") - 1] == "build":
         return f"signoff run signoff/rapsic.toml ({bench} at {corner})"
     return f"signoff sim signoff/rapsic.toml {bench} --corner {corner}"
-
-
-def revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=7"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise SystemExit(f"git could not name the revision: {result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 def thd_record(folder, vdd):

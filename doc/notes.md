@@ -17,6 +17,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Output common mode 28 to 37 mV above VCMI at fs and 70 C.** The gm_cmfb bench read an output common-mode error of 11.5 mV at tt and 27.7 and 36.7 mV at fs, 70 C, 1.62 V with low and high passives. The output halves of the sensing pairs drained to vss while the VCMI halves drained into the adjust diode at about 0.63 V, and the 4/1 um lvt devices' current follows their drain voltage, so the loop balanced with the outputs high. In the channel the outputs' common mode sat 32 mV above VCMI at the ends of the windows, which the pair's headroom paid for. The output halves now drain into a copy of the adjust diode, and the error is -8.0 to 0.1 mV at all 32 range extremes, with the loop's phase margin 88.6 deg or more (gm_cmfb on a scratch configuration of the 32 points).
 - **Pair out of saturation at the high output peak at fs and 70 C.** A DC sweep of the transconductor with its outputs forced as the integrating capacitors drive them (0.1 V a side at the input peak for 0.8 Vpp out at the point's gain) read HD3 of -56.4 dBc at fs, 70 C, 1.62 V and low passives against -70.7 dBc with the outputs held at VCMI. The pair's current made -56.9 dBc of it and the sinks' -82 dBc. In this PDK the fs corner gives the lvt pair its smallest VSG (sources at 0.87 V at 70 C, 0.93 V at ff and 1.09 V at tt), while VCMI (0.543 V there) followed mostly an NMOS diode, so the pair kept 0.20 V of V_SD at the high peak. The same sweep with VCMI offset in steps of 20 mV showed each point's window: 0.46 to 0.52 V at fs and 70 C, centred about 0.1 V lower than at slow and cold devices. The sinks are now three stacks wide, which moves the window's lower edge down by 0.04 to 0.06 V, and VCMI follows the pair more (see Bias). The sinks cost 6 uV of noise (178.7 uVrms at tt).
 
+- **Gain follows the supply through the tails (not mended).** The range extremes' highest gain moved from 5.468 at ss, 0 C, 1.62 V and low passives to 5.494 at 1.98 V (+0.47%, thd probe in `make crossings`), which leaves the gain row's upper margin at 0.106 where the four crossings kept 0.131. The blocks bench at the same two points reads the transconductor's Gm 0.24% higher at 1.98 V (1.8454 against 1.8409 uS) and the OTA's DC gain 2599 against 2203. DC operating points of its transconductor deck there put each tail at 489.8 nA at 1.62 V and 499.8 nA at 1.98 V (+2.0%), the pair's gm 1.8% higher: the tail's source-drain voltage is what the supply leaves above the pair's sources (about 0.35 V at 1.62 V), and its output conductance is 37 nS there against 23 nS at 1.98 V. A tail cascode has no headroom at 1.62 V. The other half of the +0.47% is not run down; the transconductor's drawing (the next change) is where the tails change.
+
 ## OTA
 
 - **Folding sinks with 0.04 V of V_DS margin.** The NMOS cascode gate was low. The cascode diode was lengthened to L = 14 um, which puts the folding nodes at 0.41 V.
