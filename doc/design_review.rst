@@ -181,7 +181,7 @@ The finished channel was read against the specification and run on a clean clone
      - minor
      - CA and CB coupled 26 and 14 fF to Cf's output plate and the overlap halves' wiring differed by up to 20.7 fF, so even and odd samples differed in gain by 0.096% at tt.
      - The right side swaps the spines of CA and CB and of each pair's halves, and every spine runs equally high: 11.5 and 11.1 fF to the output plate, halves within 4.3 fF (``make sampler-caps``). The alias bench prints the term as even_odd_gain_pct.
-     - even_odd_gain_pct in the CI run of 6c1998a: 0.037% at tt, 0.026% at ss_cold, 0.037% at ff_hot, against 0.03%. The same netlist read 0.025% at xtrtol 1, so at this level the figure follows the time step. Open, in signoff/pending.
+     - even_odd_gain_pct in the CI run of 6c1998a: 0.037% at tt, 0.026% at ss_cold, 0.037% at ff_hot, against 0.03%. The same netlist read 0.025% at xtrtol 1, so at this level the figure follows the time step. The alias bench's fit over its half-period reference cannot resolve the term: the sampler's alias bench read 0.008% and 0.041% with its reference five and two samples after window 0 (doc/notes.md, Testbenches). The thd bench fits it over a whole period at finer steps: 0.0101%, 0.0093% and 0.0129% at tt, ss_cold and ff_hot in the CI run of dc93fd9, where the alias bench read 0.037%, 0.024% and 0.040%. Open in signoff/pending on the alias bench's figure.
    * - P5
      - serious
      - The rejection row had no mismatch figure, though the double null rests on the overlap halves' ratio.
@@ -295,8 +295,8 @@ The channel at revision 4d060c8 was run on a clean clone (CI green, 29.0 whole-c
    * - N2
      - serious
      - 200 us of the alias deck at tt took 3705 time points (499 rejected) and 4.2 Newton iterations a point, and the next two drawn blocks add about 3.1 whole-channel ms of calibrate runs and 5 to 10% to every channel bench against a budget of 32.
-     - ``make profile`` counts time points, rejections, iterations and the CPU split of 200 us of the channel with the logic and from sources. Half of the points lie within 100 ns of a clock edge. The sampler's alias bench starts from the logic's requests of a finished search (19% of its CPU time), and the short offset deck solves with KLU and reads its fourth to sixth samples (about 30% of the deck). Device bypass, Gear integration and SAR edges on the clock edges were measured and not taken (doc/notes.md, Simulation time).
-     - ``make profile`` before and after (README, Simulation cost). The clean-clone CI run of 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the rate that ``make cpu-rate`` read beside the same load, against 26. The machine's speed moved by about 30% within the hour, so the figure is uncertain by as much. Open, in signoff/pending.
+     - ``make profile`` counts time points, rejections, iterations and the CPU split of 200 us of the channel with the logic and from sources. Half of the points lie within 100 ns of a clock edge. The sampler's alias bench starts from the logic's requests of a finished search (19% of its CPU time), and the short offset deck solves with KLU and reads its fourth to sixth samples (about 30% of the deck). KLU had stalled on the decks' behavioural input sources, whose expressions held time: every channel deck now takes its input from SIN sources in series and linear pin sources and solves with KLU (11 to 23% of each bench at tt, every figure unchanged). The THD probe starts at window 2 (4.5% of its run) and the sampler's reference two samples after window 0 (3.7%). Device bypass, Gear integration and SAR edges on the clock edges were measured and not taken (doc/notes.md, Simulation time).
+     - ``make profile`` before and after (README, Simulation cost). The clean-clone CI run of 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms. The clean-clone CI run of dc93fd9 took 155.3 CPU-minutes, 19.4 whole-channel ms at the rate that ``make cpu-rate`` read twice during it (8.00), and 23.0 at the lowest of the four readings before, during and after it (6.76), within 26. Fixed.
    * - N4
      - fatal
      - At fs, 70 C, 1.62 V and low passives THD read -58.97 dBc, past the specification's -60, and -58.18 dBc with typical passives. The transconductor's output common mode sat 27.7 mV off VCMI there, and its outputs swung about 0.13 V a side in a window where the plan budgets 0.1 V. The skewed processes, which no configuration or crossing ran, move the pair's and the sinks' headroom apart.

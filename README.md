@@ -13,7 +13,7 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler and the drawn OTA from their extractions (Magic, capacitance only, the OTA's fingers merged) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The THD and model benches take the logic's requests of a finished search from sources instead (see Simulation cost). The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
 
-The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision 33b61c5 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision dc93fd9 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a 
 | Unknown logic outputs after reset | none | 0 | | | reset |
 | Logic flow: route violations, setup and hold slack | none, at least 0 ns | 0, 2997 ns, 0.159 ns | | | flow |
 
-The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.48, 52.36 and 52.72 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its alias bench skips the search and starts from the logic's requests of a finished search at mid-code (benches/alias_sourced.sp), because its row judges the array and not the calibration. The channel's own alias bench calibrates with the logic first. The OTA's configuration judges the OTA's phase margin on its extraction: 87.7, 88.2 and 87.4 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.85 and 0.42 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.024% at ss_cold, 0.040% at ff_hot). At this level the figure follows the time step: an earlier netlist read 0.037% at the bench's xtrtol 7 and 0.025% at xtrtol 1. It stands in signoff/pending against the 0.03% that the array's matching aims at.
+The sampler's own configuration, `signoff run signoff/sampler.toml` in the same CI run, judges the rejection row on the extracted array with the OTA on its schematic: 52.48, 52.36 and 52.72 dB at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks and an LVS match. Its alias bench skips the search and starts from the logic's requests of a finished search at mid-code (benches/alias_sourced.sp), because its row judges the array and not the calibration. The channel's own alias bench calibrates with the logic first. The OTA's configuration judges the OTA's phase margin on its extraction: 87.7, 88.2 and 87.4 deg at tt, ss_cold and ff_hot, with zero DRC errors and an LVS match. Both verdicts are SIGNOFF PASS. The formula sinc(f·10 us)·cos²(pi·f·10 us) puts 48 kHz 51.66 dB and 52 kHz 52.35 dB below 1 kHz, and the alias bench prints the measured difference from it: 0.85 and 0.42 dB at tt, where the first drawing of the array read 1.53 and -0.10 dB (doc/notes.md, Sampler layout). The bench also prints the gain difference between even and odd samples, 0.037% at tt (0.024% at ss_cold, 0.040% at ff_hot), from its 1 kHz reference, half a period of 22 samples after the guard. Over less than half a period the alternating gain terms of the fit lean on the alternating offset, which still settles after the start: the sampler's alias bench read 0.008% with its reference five samples after window 0 and 0.041% two samples after it, on the same cells, and a trend term in the fit moved the channel's tt figure to 0.023% (doc/notes.md, Testbenches). The thd bench fits the same term over its whole period of 1 kHz at finer time steps and reads 0.0101%, 0.0093% and 0.0129% at tt, ss_cold and ff_hot in the same CI run, under the 0.03% that the array's matching aims at; the image it puts at 24 kHz reads -86 dB of the tone in doc/spectrum_tt.png. The alias bench's figure stands in signoff/pending, since it is the one the array's matching was first judged by.
 
-The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (132.3 uV, 222.3 uV with the figure; the figure itself is 173.9 uV from the transconductor and 40.7 uV from the OTA). The transconductor's sinks, three stacks wide since this revision, add about 6 uV. Seed 4 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, -17.26 mV (tests/cases/worst_seed.toml, from `make mismatch` on this revision), and the calibrate bench reads -17.27 mV before trim at ss_cold.
+The noise figure is a .noise estimate of the transconductor weighted by the sample window and of the OTA in readout. ngspice has no periodic noise analysis, so the sampled noise (the OTA's wideband noise frozen at readout and in hold, and the array's kT/C) is left out of the figure and printed beside it (132.3 uV, 222.3 uV with the figure; the figure itself is 173.9 uV from the transconductor and 40.7 uV from the OTA). The transconductor's sinks, three stacks wide since revision 33b61c5, add about 6 uV. Seed 4 has the largest uncalibrated offset of seeds 1 to 40 at ss_cold, -17.26 mV (tests/cases/worst_seed.toml, from `make mismatch` on revision 0ecb650), and the calibrate bench reads -17.27 mV before trim at ss_cold.
 
 The yield bench runs once for each of the mismatch seeds 1 to 40 at ss_cold. It takes the seed's offset before trim from the short offset deck, its comparator offset from the comparator_offset deck and its trim bit weights from eight codes of the trim DAC (benches/dac_bits.sp), and its signal path from the block simulations, and calibrates the model with the logic of rtl/. Every seed ends within 3.89 mV, 44 clock cycles after rst_n rises (doc/residual_histogram.png). The bench prints its differences from tests/cases/mismatch_ss_cold.toml as figures: 0 for every seed's offset and comparator offset and at most 0.0003 mV for the trim step, whose record comes from the whole sweep.
 
@@ -42,11 +42,11 @@ Five planted faults, each a patch in tests/faults/ that signoff applies to a cop
 
 doc/response_tt.png is the channel's response against 1 kHz at tt, from `make response` on revision 4e71af3, whose cells are this revision's (the later revisions changed only how the benches write their input sources and which solver they use, with every printed figure unchanged): 17 tones from 2 to 92 kHz on the transistors, against the formula and against the model with its parameters from the block simulations at tt. The transistors read 0.004 dB under the formula at 2 kHz, 0.39 dB under it at 40 kHz, 0.43 dB at 52 kHz and 0.81 dB at 48 kHz. The model follows them within 0.15 dB at every tone but 48 kHz, where it reads 0.51 dB above them. doc/datasheet.md lists every tone. The two transistor runs simulate 1.74 and 1.24 ms of the channel side by side, and the whole target took 10 minutes of wall time on this machine beside other runs.
 
-doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt of the CI run of the table. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads -0.004 dB of its 0.4 V peak, HD3 -67.2 dB, and the median of the other lines lies at -119.5 dB. The alias run's 48 and 52 kHz tones read 52.51 and 52.77 dB under its 1 kHz reference. Each alias interval holds exactly one period of the 2 kHz alias, but its first held sample still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV in a run of revision cf9570e). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
+doc/spectrum_tt.png (scripts/plot_spectrum.py, which `make` runs) shows the thd and alias runs at tt of the CI run of the table. The spectrum is taken from the 50 held samples that the thd bench judges, one whole period of 1 kHz at 0.8 Vpp, with a rectangular window and no padding. The tone reads -0.003 dB of its 0.4 V peak, HD3 -67.2 dB, the image that the even and odd samples' gain difference puts at 24 kHz -86.0 dB, and the median of the other lines lies at -120.3 dB. The alias run's 48 and 52 kHz tones read 52.51 and 52.77 dB under its 1 kHz reference. Each alias interval holds exactly one period of the 2 kHz alias, but its first held sample still carries the end of the previous interval (82.6 mV at 48 kHz against an alias of 0.97 mV in a run of revision cf9570e). The plot therefore fits the alias over the 22 samples after the bench's guard, as the bench does, and shows the guard samples apart. The response runs take 48 and 52 kHz over whole periods in their own intervals.
 
 doc/datasheet.md gives the channel to an integrator.
 
-Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the even/odd gain term above, THD margin short of 3 dB at two range extremes, the range extremes that `make crossings` did not reach, CI's simulation cost against the room that the next configurations need, and the locked rows of the blocks that are not drawn yet.
+Rows and figures that are not met stand in [signoff/pending](signoff/pending), which CI prints. No row of the specification stands there. The project's own rows there are the alias bench's even/odd gain term above, THD margin short of 3 dB at two range extremes, the gain row's upper margin at the range extremes, and the locked rows of the blocks that are not drawn yet.
 
 ### Mismatch
 
@@ -60,7 +60,7 @@ Rows and figures that are not met stand in [signoff/pending](signoff/pending), w
 | Largest DNL (dac_step) | 0.15 LSB | 0.08 LSB | 0.41 LSB |
 | Half-LSB unit, on during the search (dac_step) | -1.550 mV | 0.057 mV | -1.659 mV |
 
-The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high, solves with KLU and reads its fourth to sixth held samples, 132 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: -17.259 against -17.267 mV on seed 4 and 0.0574 against 0.0754 mV on seed 7, 0.018 mV apart at most, on this revision.
+The offset bench takes the offset before trim from a short deck (benches/offset.py). It keeps every device line of the channel testbench in its order, so a seed draws the same devices as in the calibrate deck, and replaces only the co-simulated logic and its bridges by sources of the requests that the logic issues while it waits: trim 10000 with the half-LSB unit on, the calibration short closed and the comparator strobing in even windows. tests/test_logic_sources.py holds those sources against the logic's own trace in Icarus. The deck starts from an operating point with both CMFB phases high, solves with KLU and reads its fourth to sixth held samples, 132 us of simulation where the calibrate deck needs 247 us. `make offset-agreement` runs both decks on the worst seed and seed 7 at ss_cold: -17.259 against -17.267 mV on seed 4 and 0.0574 against 0.0754 mV on seed 7, 0.018 mV apart at most, on revision e92f81c, as on the revision before the decks' input change.
 
 The bit weights spread 4.0% (bit 0) to 2.6% (bit 4), and 2.7% is common to every bit, because the OTA's tail current sets the input pair's gm that turns the trim current into an offset. The common part takes up all of bit 4's spread. The trim step keeps its value with the OTA and the DAC at 0.8 uA, because both currents scale together.
 
@@ -92,7 +92,7 @@ layout/ota.py draws the OTA with klayout.db from the primitives in layout/kit.py
 
 ![OTA layout](doc/ota_layout.png)
 
-signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias, the trim DAC at code 16 and the sampler's schematic around it in the ota_loop deck. The OTA takes its 0.8 uA from the bias cell. The extraction in that deck (the CI run of revision 33b61c5):
+signoff/ota.toml judges the OTA alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and the ota_pm row on Magic's extraction, with the bias, the trim DAC at code 16 and the sampler's schematic around it in the ota_loop deck. The OTA takes its 0.8 uA from the bias cell. The extraction in that deck (the CI run of revision dc93fd9, which read every figure of the run of 33b61c5 again):
 
 | Corner | Readout margin | Hold margin | Readout crossing | DC gain |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ What the extraction leaves out: well proximity and diffusion length (the pair's 
 
 ### Range crossings
 
-`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict. Its run on this revision reached every point, in two starts. THD reads -75.24 dBc (sf_cold_lv_high_rc) to -61.54 dBc (fs_hot_lv_high_rc), within the row's -60 dBc. Only -62.93 dBc at fs_hot_lv_low_rc and -61.54 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0571 (ff_high_rc) to 5.4939 (ss_cold_hv_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias). Every crossing keeps both loops at 87.8 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV. The four crossings' benches were run again after the ota_loop deck took the OTA's current from the bias cell, with the same job lines as `make crossings` started by hand, and doc/crossings.md was written by scripts/crossings.py from those logs and the 32 thd points. The eleven thd points that the first start did not reach ran in the same second start.
+`make crossings` runs the THD bench, which prints the gain probe too, at all 32 combinations of the extremes of the specification's ranges (process ss, ff, sf and fs, 0 and 70 C, 1.62 and 1.98 V, low and high passives), and each block's shortest bench at four crossings among them: slow and cold at 1.98 V, fast and hot at 1.62 V, slow devices with low resistors and capacitors, and fast devices with high ones. doc/crossings.md holds every figure with signoff's verdict, from one run of `make crossings` on revision e92f81c, whose THD deck (the probe from window 2, input sources and KLU) and cells are this revision's. THD reads -75.23 dBc (sf_cold_lv_high_rc) to -61.47 dBc (fs_hot_lv_high_rc), within the row's -60 dBc, and every point within 0.11 dB of the previous revision's run. Only -62.92 dBc at fs_hot_lv_low_rc and -61.47 dBc at fs_hot_lv_high_rc keep less than 3 dB of margin. The gain probe reads 3.0573 (ff_high_rc) to 5.4931 (ss_cold_hv_low_rc). At 1.62 V and 70 C the OTA's gain at the output peaks and the transconductor pair's headroom at fs devices set the remainder (doc/notes.md, Bias), and the highest gain follows the supply through the transconductor's tails (doc/notes.md, Transconductor). Every crossing keeps both loops at 87.8 deg or more, start-up at 95.1 us or less, non-overlap gaps of 21.4 ns or more and trim steps of 3.03 to 3.47 mV.
 
 ## Getting started
 
@@ -227,33 +227,33 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-`.ci/run` on a clean clone of revision 33b61c5 with an empty HOME took 26 minutes of wall time and 169.8 CPU-minutes on eight cores, with eleven thd runs and four crossing runs of `make crossings` beside it at nice 15. `make cpu-rate` right after it, with the same runs still beside it, read a yardstick of 31.2 s, which puts revision 8093f92's channel at 6.28 CPU-minutes per ms, so the run is 27.0 whole-channel ms. The machine's speed moved widely within the hour: the same command read a yardstick of 23.2 s (4.67) on the quiet machine 35 minutes earlier, and a quiet clean-clone run of revision 3a0eb2d, whose code equals 33b61c5's but for the ota_loop deck and the OTA noise fixture, took 207.1 CPU-minutes just after that, while one of ddc9ca5 (the same code again) beside four thd runs took 167.2. No quiet run with a yardstick timed beside it was made on this revision, so CI's cost is known here only to about 30%: 27.0 whole-channel ms against the 26 that the next configurations need, and within the 32 allowed only if the yardstick timed beside the run is right. It stands in signoff/pending. The current channel costs 0.71 of revision 8093f92's CPU time per simulated ms in the power bench of that `make cpu-rate`.
+`.ci/run` on a clean clone of revision dc93fd9 with an empty HOME, on the quiet machine, took 22.1 minutes of wall time and 155.3 CPU-minutes on eight cores (all three configurations SIGNOFF PASS, 237 tests). `make cpu-rate` ran four times beside it: just before it (yardstick 34.8 s, 7.00 CPU-minutes per ms for revision 8093f92's channel), 8 and 15 minutes into it (40.1 and 39.4 s, 8.07 and 7.93) and just after it (33.6 s, 6.76). At the two readings taken during the run, as CI found the machine, it costs 19.4 whole-channel ms (155.3 over 8.00), and at the lowest rate read, 6.76, it costs 23.0, so it is within the 26 that the next configurations need under any of the four. The machine was slower than in the earlier runs (yardsticks of 23.2 to 31.2 s), so the CPU-minutes of different runs compare only through their whole-channel ms. The run of revision 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the 6.28 read beside it, with eleven thd runs of `make crossings` beside it. The current channel costs 0.65 and 0.73 of revision 8093f92's CPU time per simulated ms in the power bench of the `make cpu-rate` runs before and after CI.
 
-CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the last two the CI run of revision 33b61c5 above.
+CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the next two the CI run of revision 33b61c5 at 6.28, the last two the CI run of revision dc93fd9 above at 8.00, the mean of the two readings taken during it.
 
-| Configuration and bench | Revision 6c1998a, CPU-minutes | Revision 6c1998a, whole-channel ms | This revision, CPU-minutes | This revision, whole-channel ms |
-|---|---|---|---|---|
-| rapsic thd | 36.4 | 7.02 | 40.8 | 6.50 |
-| rapsic yield | 37.4 | 7.23 | 33.3 | 5.31 |
-| rapsic alias | 28.0 | 5.41 | 32.0 | 5.09 |
-| sampler alias | 30.9 | 5.96 | 28.1 | 4.47 |
-| rapsic model | 8.1 | 1.56 | 9.8 | 1.55 |
-| rapsic calibrate | 8.1 | 1.56 | 9.2 | 1.47 |
-| rapsic startup | 3.6 | 0.70 | 4.7 | 0.75 |
-| unsampled (short processes) | 3.6 | 0.69 | 3.4 | 0.55 |
-| rapsic flow | 3.0 | 0.58 | 3.4 | 0.54 |
-| rapsic power | 1.0 | 0.20 | 1.4 | 0.22 |
-| other (.) | 0.9 | 0.18 | 1.1 | 0.17 |
-| rapsic ota_loop | 0.7 | 0.13 | 0.9 | 0.14 |
-| ota ota_loop | 0.7 | 0.14 | 0.8 | 0.13 |
-| other (build) | 0.4 | 0.09 | 0.5 | 0.07 |
-| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 |
-| rapsic faults | 0.1 | 0.01 | 0.1 | 0.02 |
-| rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 |
-| rapsic gm_cmfb | 0.0 | 0.00 | 0.0 | 0.00 |
-| sampler faults | 0.0 | 0.00 | 0.0 | 0.00 |
-| ota faults | 0.0 | 0.00 | 0.0 | 0.00 |
-| whole run | 163.2 | 31.51 | 169.8 | 27.04 |
+| Configuration and bench | Revision 6c1998a, CPU-minutes | Revision 6c1998a, whole-channel ms | Revision 33b61c5, CPU-minutes | Revision 33b61c5, whole-channel ms | Revision dc93fd9, CPU-minutes | Revision dc93fd9, whole-channel ms |
+|---|---|---|---|---|---|---|
+| rapsic thd | 36.4 | 7.02 | 40.8 | 6.50 | 32.8 | 4.10 |
+| rapsic yield | 37.4 | 7.23 | 33.3 | 5.31 | 37.8 | 4.72 |
+| rapsic alias | 28.0 | 5.41 | 32.0 | 5.09 | 26.3 | 3.29 |
+| sampler alias | 30.9 | 5.96 | 28.1 | 4.47 | 23.1 | 2.89 |
+| rapsic model | 8.1 | 1.56 | 9.8 | 1.55 | 10.1 | 1.26 |
+| rapsic calibrate | 8.1 | 1.56 | 9.2 | 1.47 | 7.4 | 0.92 |
+| rapsic startup | 3.6 | 0.70 | 4.7 | 0.75 | 5.1 | 0.64 |
+| unsampled (short processes) | 3.6 | 0.69 | 3.4 | 0.55 | 3.5 | 0.44 |
+| rapsic flow | 3.0 | 0.58 | 3.4 | 0.54 | 3.9 | 0.48 |
+| rapsic power | 1.0 | 0.20 | 1.4 | 0.22 | 1.5 | 0.18 |
+| other (.) | 0.9 | 0.18 | 1.1 | 0.17 | 1.1 | 0.13 |
+| rapsic ota_loop | 0.7 | 0.13 | 0.9 | 0.14 | 0.9 | 0.12 |
+| ota ota_loop | 0.7 | 0.14 | 0.8 | 0.13 | 1.0 | 0.12 |
+| other (build) | 0.4 | 0.09 | 0.5 | 0.07 | 0.5 | 0.06 |
+| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 | 0.2 | 0.03 |
+| rapsic faults | 0.1 | 0.01 | 0.1 | 0.02 | 0.1 | 0.02 |
+| rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
+| rapsic gm_cmfb | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
+| sampler faults | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
+| ota faults | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
+| whole run | 163.2 | 31.51 | 169.8 | 27.04 | 155.3 | 19.42 |
 
 `make profile` runs 200 us of the channel at tt from window 0 with ngspice's `rusage all` read at both ends. The profile bench is the alias deck with the logic in Icarus, the profile_sourced bench the same slice from a calibrated start with the logic's requests from sources, as in the THD, sampler alias and offset decks. Both count the accepted time points by their distance from the last clock edge.
 

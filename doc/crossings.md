@@ -10,42 +10,42 @@ The thd testbench at every combination of the extremes. Resistors and capacitors
 
 | Point | Process | Temperature | Supply | Resistors and capacitors | probe_gain | out_vpp | thd_db | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| fs_hot_lv_low_rc | fs | 70 C | 1.62 V | low | 4.971 | 0.8004 | -62.93 | met on the schematic |
-| fs_hot_lv_high_rc | fs | 70 C | 1.62 V | high | 3.13 | 0.7987 | -61.54 | met on the schematic |
-| ss_hot_lv_low_rc | ss | 70 C | 1.62 V | low | 5.174 | 0.8005 | -64.77 | met on the schematic |
-| ss_hot_lv_high_rc | ss | 70 C | 1.62 V | high | 3.253 | 0.799 | -63.77 | met on the schematic |
+| fs_hot_lv_low_rc | fs | 70 C | 1.62 V | low | 4.971 | 0.8004 | -62.92 | met on the schematic |
+| fs_hot_lv_high_rc | fs | 70 C | 1.62 V | high | 3.13 | 0.7986 | -61.47 | met on the schematic |
+| ss_hot_lv_low_rc | ss | 70 C | 1.62 V | low | 5.173 | 0.8006 | -64.77 | met on the schematic |
+| ss_hot_lv_high_rc | ss | 70 C | 1.62 V | high | 3.253 | 0.799 | -63.76 | met on the schematic |
 | ff_hot_lv | ff | 70 C | 1.62 V | low | 4.873 | 0.8002 | -65.62 | met on the schematic |
-| ff_high_rc | ff | 70 C | 1.62 V | high | 3.057 | 0.799 | -64.43 | met on the schematic |
-| sf_hot_lv_low_rc | sf | 70 C | 1.62 V | low | 5.057 | 0.8002 | -66.88 | met on the schematic |
-| sf_hot_lv_high_rc | sf | 70 C | 1.62 V | high | 3.168 | 0.7991 | -65.89 | met on the schematic |
-| fs_hot_hv_low_rc | fs | 70 C | 1.98 V | low | 4.991 | 0.8002 | -67.37 | met on the schematic |
-| fs_hot_hv_high_rc | fs | 70 C | 1.98 V | high | 3.14 | 0.7991 | -65.22 | met on the schematic |
-| ss_hot_hv_low_rc | ss | 70 C | 1.98 V | low | 5.197 | 0.8002 | -68.36 | met on the schematic |
+| ff_high_rc | ff | 70 C | 1.62 V | high | 3.057 | 0.7989 | -64.43 | met on the schematic |
+| sf_hot_lv_low_rc | sf | 70 C | 1.62 V | low | 5.056 | 0.8003 | -66.87 | met on the schematic |
+| sf_hot_lv_high_rc | sf | 70 C | 1.62 V | high | 3.168 | 0.7992 | -65.88 | met on the schematic |
+| fs_hot_hv_low_rc | fs | 70 C | 1.98 V | low | 4.991 | 0.8002 | -67.35 | met on the schematic |
+| fs_hot_hv_high_rc | fs | 70 C | 1.98 V | high | 3.14 | 0.799 | -65.11 | met on the schematic |
+| ss_hot_hv_low_rc | ss | 70 C | 1.98 V | low | 5.196 | 0.8003 | -68.36 | met on the schematic |
 | ss_hot_hv_high_rc | ss | 70 C | 1.98 V | high | 3.267 | 0.7992 | -66.94 | met on the schematic |
-| ff_hot | ff | 70 C | 1.98 V | low | 4.89 | 0.8001 | -69.12 | met on the schematic |
-| ff_hot_hv_high_rc | ff | 70 C | 1.98 V | high | 3.068 | 0.7992 | -67.21 | met on the schematic |
-| sf_hot_hv_low_rc | sf | 70 C | 1.98 V | low | 5.078 | 0.8002 | -68.48 | met on the schematic |
-| sf_hot_hv_high_rc | sf | 70 C | 1.98 V | high | 3.186 | 0.7992 | -67.11 | met on the schematic |
-| fs_cold_lv_low_rc | fs | 0 C | 1.62 V | low | 5.275 | 0.8004 | -66.64 | met on the schematic |
-| fs_cold_lv_high_rc | fs | 0 C | 1.62 V | high | 3.301 | 0.7991 | -65.5 | met on the schematic |
-| ss_low_rc | ss | 0 C | 1.62 V | low | 5.468 | 0.8003 | -69.09 | met on the schematic |
-| ss_cold | ss | 0 C | 1.62 V | high | 3.416 | 0.7993 | -68.57 | met on the schematic |
-| ff_cold_lv_low_rc | ff | 0 C | 1.62 V | low | 5.154 | 0.8003 | -66.68 | met on the schematic |
-| ff_cold_lv_high_rc | ff | 0 C | 1.62 V | high | 3.21 | 0.7991 | -65.42 | met on the schematic |
-| sf_cold_lv_low_rc | sf | 0 C | 1.62 V | low | 5.341 | 0.8001 | -74.03 | met on the schematic |
-| sf_cold_lv_high_rc | sf | 0 C | 1.62 V | high | 3.328 | 0.7999 | -75.24 | met on the schematic |
-| fs_cold_hv_low_rc | fs | 0 C | 1.98 V | low | 5.294 | 0.8003 | -69.15 | met on the schematic |
-| fs_cold_hv_high_rc | fs | 0 C | 1.98 V | high | 3.318 | 0.7993 | -67.74 | met on the schematic |
-| ss_cold_hv_low_rc | ss | 0 C | 1.98 V | low | 5.494 | 0.8004 | -67.56 | met on the schematic |
-| ss_cold_hv | ss | 0 C | 1.98 V | high | 3.442 | 0.7993 | -66.54 | met on the schematic |
-| ff_cold_hv_low_rc | ff | 0 C | 1.98 V | low | 5.175 | 0.8002 | -70.11 | met on the schematic |
+| ff_hot | ff | 70 C | 1.98 V | low | 4.889 | 0.8001 | -69.13 | met on the schematic |
+| ff_hot_hv_high_rc | ff | 70 C | 1.98 V | high | 3.069 | 0.7991 | -67.21 | met on the schematic |
+| sf_hot_hv_low_rc | sf | 70 C | 1.98 V | low | 5.077 | 0.8003 | -68.48 | met on the schematic |
+| sf_hot_hv_high_rc | sf | 70 C | 1.98 V | high | 3.186 | 0.7992 | -67.12 | met on the schematic |
+| fs_cold_lv_low_rc | fs | 0 C | 1.62 V | low | 5.274 | 0.8005 | -66.64 | met on the schematic |
+| fs_cold_lv_high_rc | fs | 0 C | 1.62 V | high | 3.301 | 0.7992 | -65.5 | met on the schematic |
+| ss_low_rc | ss | 0 C | 1.62 V | low | 5.467 | 0.8004 | -69.08 | met on the schematic |
+| ss_cold | ss | 0 C | 1.62 V | high | 3.415 | 0.7994 | -68.56 | met on the schematic |
+| ff_cold_lv_low_rc | ff | 0 C | 1.62 V | low | 5.153 | 0.8004 | -66.68 | met on the schematic |
+| ff_cold_lv_high_rc | ff | 0 C | 1.62 V | high | 3.21 | 0.7991 | -65.41 | met on the schematic |
+| sf_cold_lv_low_rc | sf | 0 C | 1.62 V | low | 5.34 | 0.8002 | -74.01 | met on the schematic |
+| sf_cold_lv_high_rc | sf | 0 C | 1.62 V | high | 3.328 | 0.7999 | -75.23 | met on the schematic |
+| fs_cold_hv_low_rc | fs | 0 C | 1.98 V | low | 5.294 | 0.8003 | -69.14 | met on the schematic |
+| fs_cold_hv_high_rc | fs | 0 C | 1.98 V | high | 3.317 | 0.7993 | -67.73 | met on the schematic |
+| ss_cold_hv_low_rc | ss | 0 C | 1.98 V | low | 5.493 | 0.8005 | -67.56 | met on the schematic |
+| ss_cold_hv | ss | 0 C | 1.98 V | high | 3.441 | 0.7993 | -66.55 | met on the schematic |
+| ff_cold_hv_low_rc | ff | 0 C | 1.98 V | low | 5.174 | 0.8002 | -70.1 | met on the schematic |
 | ff_cold_hv_high_rc | ff | 0 C | 1.98 V | high | 3.235 | 0.7993 | -68.42 | met on the schematic |
-| sf_cold_hv_low_rc | sf | 0 C | 1.98 V | low | 5.362 | 0.8003 | -68.33 | met on the schematic |
-| sf_cold_hv_high_rc | sf | 0 C | 1.98 V | high | 3.353 | 0.7993 | -67.06 | met on the schematic |
+| sf_cold_hv_low_rc | sf | 0 C | 1.98 V | low | 5.361 | 0.8004 | -68.31 | met on the schematic |
+| sf_cold_hv_high_rc | sf | 0 C | 1.98 V | high | 3.352 | 0.7993 | -67.06 | met on the schematic |
 
-probe_gain spans 3.057 (ff_high_rc) to 5.494 (ss_cold_hv_low_rc).
-out_vpp spans 0.7987 (fs_hot_lv_high_rc) to 0.8005 (ss_hot_lv_low_rc).
-thd_db spans -75.24 (sf_cold_lv_high_rc) to -61.54 (fs_hot_lv_high_rc).
+probe_gain spans 3.057 (ff_high_rc) to 5.493 (ss_cold_hv_low_rc).
+out_vpp spans 0.7986 (fs_hot_lv_high_rc) to 0.8006 (ss_hot_lv_low_rc).
+thd_db spans -75.23 (sf_cold_lv_high_rc) to -61.47 (fs_hot_lv_high_rc).
 
 ## Crossings
 
@@ -65,7 +65,7 @@ Each line is signoff's own verdict for a specification row at a crossing.
 | ss_cold_hv | row gm_cmfb_pm, met on the schematic: 89.04 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row ota_pm, met on the schematic: 88.1792 deg (at least 60) at ss_cold_hv |
 | ss_cold_hv | row startup, met on the schematic: 95.1 us (at most 200) at ss_cold_hv |
-| ss_cold_hv | row thd, met on the schematic: -66.54 dBc (at most -60) at ss_cold_hv |
+| ss_cold_hv | row thd, met on the schematic: -66.55 dBc (at most -60) at ss_cold_hv |
 | ff_hot_lv | row gm_cmfb_pm, met on the schematic: 89.68 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row ota_pm, met on the schematic: 87.8702 deg (at least 60) at ff_hot_lv |
 | ff_hot_lv | row startup, met on the schematic: 95 us (at most 200) at ff_hot_lv |
@@ -73,7 +73,7 @@ Each line is signoff's own verdict for a specification row at a crossing.
 | ss_low_rc | row gm_cmfb_pm, met on the schematic: 88.61 deg (at least 60) at ss_low_rc |
 | ss_low_rc | row ota_pm, met on the schematic: 87.8379 deg (at least 60) at ss_low_rc |
 | ss_low_rc | row startup, met on the schematic: 95.1 us (at most 200) at ss_low_rc |
-| ss_low_rc | row thd, met on the schematic: -69.09 dBc (at most -60) at ss_low_rc |
+| ss_low_rc | row thd, met on the schematic: -69.08 dBc (at most -60) at ss_low_rc |
 | ff_high_rc | row gm_cmfb_pm, met on the schematic: 90.41 deg (at least 60) at ff_high_rc |
 | ff_high_rc | row ota_pm, met on the schematic: 88.2296 deg (at least 60) at ff_high_rc |
 | ff_high_rc | row startup, met on the schematic: 95 us (at most 200) at ff_high_rc |
@@ -160,11 +160,11 @@ Every figure that each testbench printed, by crossing. A dash marks a figure tha
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| held_plus1 | 0.2769 | 0.3916 | 0.4389 | 0.2463 |
-| held_plus2 | 0.2771 | 0.392 | 0.4394 | 0.2465 |
-| held_minus1 | -0.2734 | -0.3874 | -0.4351 | -0.2425 |
-| held_minus2 | -0.274 | -0.3884 | -0.4363 | -0.243 |
-| probe_gain | 3.442 | 4.873 | 5.468 | 3.057 |
-| tone_amp_v | 0.1162 | 0.08208 | 0.07315 | 0.1308 |
-| out_vpp | 0.7993 | 0.8002 | 0.8003 | 0.799 |
-| thd_db | -66.54 | -65.62 | -69.09 | -64.43 |
+| held_plus1 | 0.2768 | 0.3916 | 0.4388 | 0.2464 |
+| held_plus2 | 0.2772 | 0.3921 | 0.4395 | 0.2465 |
+| held_minus1 | -0.2733 | -0.3872 | -0.4349 | -0.2424 |
+| held_minus2 | -0.274 | -0.3885 | -0.4363 | -0.243 |
+| probe_gain | 3.441 | 4.873 | 5.467 | 3.057 |
+| tone_amp_v | 0.1162 | 0.08208 | 0.07316 | 0.1308 |
+| out_vpp | 0.7993 | 0.8002 | 0.8004 | 0.7989 |
+| thd_db | -66.55 | -65.62 | -69.08 | -64.43 |

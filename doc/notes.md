@@ -113,6 +113,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **OTA benches kept the old bias.** The ota_loop deck and the OTA noise fixture fed the OTA from a 1 uA source and the folding nodes from two 1.5 uA sources, so when the bias cell's OTA and DAC mirrors went to 0.8 uA the ota_pm row and the OTA's part of the noise figure still judged the OTA at its old current (readout crossing 389 kHz at tt on the extraction). Both now take the OTA's current from the bias cell and the folding-node currents from the trim DAC cell at code 16 with the half unit off. The extracted OTA then reads a readout crossing of 353 kHz and a phase margin of 87.69, 88.19 and 87.41 deg at tt, ss_cold and ff_hot, and the OTA's noise part reads 40.7 uV at tt, where it read 40.9 uV (`signoff sim` of ota_loop in signoff/ota.toml and of noise at tt).
 
+- **The alias bench's even/odd term cannot resolve 0.03%.** It fits the alternating gain over the 1 kHz reference, 22 held samples after the guard, less than half a period. There the alternating sine and cosine terms lean on the alternating offset, which still settles after the start, so the figure follows the start rather than the array: the sampler's alias bench read 0.008% with its reference five samples after window 0 and 0.041% two samples after it, on the same cells and with the same rejection (52.48 and 52.77 dB), and on the channel's alias run at tt a fit with a trend term read 0.023% against 0.037%, with an alternating trend 0.15% (ill-conditioned). The thd bench now prints the same fit over its whole period of 1 kHz at trtol 1, where the alternating terms are orthogonal to the harmonics and to the alternating offset: 0.0101%, 0.0093% and 0.0129% at tt, ss_cold and ff_hot (CI run of dc93fd9), and 0.0093% and 0.012% at fs, 70 C, 1.62 V with high and low passives (`make crossings` runs on e92f81c, read from their records). The alias bench's figure stays in signoff/pending.
+
 ## Simulation time
 
 - **Twice the run time from the co-simulation.** With any XSPICE device in a deck, ngspice cuts its truncation-error tolerance (trtol) from 7 to 1 for the whole circuit, and the channel took about 25 time points per microsecond, most of them sub-nanosecond steps around each switch edge. Both configurations now set `set xtrtol=7` in their start-up lines, which keeps the analog default and halves the CPU time of every whole-channel bench (78 s against 45 s for 250 us of the calibrate deck at tt). On the same netlists, seed 33's settled held samples at tt moved by under 0.01 mV. The alias bench at tt kept the rejection and gain of the previous CI run (52.25 dB, 4.059).
