@@ -217,7 +217,7 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 | model/ | the real-number model of the channel and its runner |
 | flow/ | the logic's stock OpenROAD flow: script, configuration, constraints and hooks |
 | benches/ | ngspice testbenches, their Python post scripts and command benches; benches/review/ holds the design review's runs |
-| rapsic/ | the measurement code that the benches use |
+| rapsic/ | the measurement code that the benches use, and the code that writes their channel decks and input sources |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults, tests/logic/ the logic's testbench and reset test, tests/review/ the strobe patches of the design review |
 | signoff/ | the sign-off configurations of the channel, the drawn sampler and the drawn OTA, the locked limits and the pending list |
 | crossings/ | the range crossings' configuration, outside CI |
