@@ -13,7 +13,7 @@ Rapsic is a charge-sampling anti-alias front end for the bio-impedance receiver 
 
 Each figure names the run that made it; `signoff sim signoff/rapsic.toml BENCH --corner C` repeats one. The channel's benches simulate the drawn sampler and the drawn OTA from their extractions (Magic, capacitance only, the OTA's fingers merged) with every other block on its schematic (transistors with junction areas and estimated wire loads) and the logic in Icarus through d_cosim. The THD and model benches take the logic's requests of a finished search from sources instead (see Simulation cost). The yield row and the model's side of the agreement row come from the behavioural model (model/), with its parameters from block simulations at the same corner.
 
-The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on a clean clone of revision dc93fd9 (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
+The table is the run `signoff run signoff/rapsic.toml` that `.ci/run` made on clean clones of revisions dc93fd9 and 00e4c98, which read the same (build/signoff/rapsic/spec/values.csv), whose verdict is SIGNOFF PASS. Signoff labels the channel's rows "met on the schematic" because the configuration's other blocks are schematics, although the sampler and the OTA in them are extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -227,33 +227,33 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
-`.ci/run` on a clean clone of revision dc93fd9 with an empty HOME, on the quiet machine, took 22.1 minutes of wall time and 155.3 CPU-minutes on eight cores (all three configurations SIGNOFF PASS, 237 tests). `make cpu-rate` ran four times beside it: just before it (yardstick 34.8 s, 7.00 CPU-minutes per ms for revision 8093f92's channel), 8 and 15 minutes into it (40.1 and 39.4 s, 8.07 and 7.93) and just after it (33.6 s, 6.76). At the two readings taken during the run, as CI found the machine, it costs 19.4 whole-channel ms (155.3 over 8.00), and at the lowest rate read, 6.76, it costs 23.0, so it is within the 26 that the next configurations need under any of the four. The machine was slower than in the earlier runs (yardsticks of 23.2 to 31.2 s), so the CPU-minutes of different runs compare only through their whole-channel ms. The run of revision 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the 6.28 read beside it, with eleven thd runs of `make crossings` beside it. The current channel costs 0.65 and 0.73 of revision 8093f92's CPU time per simulated ms in the power bench of the `make cpu-rate` runs before and after CI.
+`.ci/run` on a clean clone of revision 00e4c98 (in a fresh temporary folder, with an empty HOME), on the quiet machine, took 15.7 minutes of wall time and 111.9 CPU-minutes on eight cores: all three configurations SIGNOFF PASS, 237 tests, and every figure of values.csv equal to the run of dc93fd9 below. `make cpu-rate` ran four times beside it: just before it (yardstick 31.7 s, 6.37 CPU-minutes per ms for revision 8093f92's channel), 8 and 15 minutes into it (27.0 and 25.7 s, 5.42 and 5.18) and just after it (25.6 s, 5.15). At the two readings taken during the run, as CI found the machine, it costs 21.1 whole-channel ms (111.9 over 5.30), and 21.7 at the lowest rate read. The earlier clean-clone run of dc93fd9, the last code change, on a slower machine took 22.1 minutes and 155.3 CPU-minutes: 19.4 whole-channel ms at the 8.00 read twice during it (yardsticks of 40.1 and 39.4 s), 23.0 at the lowest of its four rates (6.76). Both are within the 26 that the next configurations need and the 32 allowed. The run of revision 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the 6.28 read beside it, with eleven thd runs of `make crossings` beside it. The current channel costs 0.65 and 0.73 of revision 8093f92's CPU time per simulated ms in the power bench of the `make cpu-rate` runs before and after the CI run of dc93fd9.
 
-CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the next two the CI run of revision 33b61c5 at 6.28, the last two the CI run of revision dc93fd9 above at 8.00, the mean of the two readings taken during it.
+CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the next two the CI run of revision 33b61c5 at 6.28, the last two the CI run of revision 00e4c98 above at 5.30, the mean of the two readings taken during it.
 
-| Configuration and bench | Revision 6c1998a, CPU-minutes | Revision 6c1998a, whole-channel ms | Revision 33b61c5, CPU-minutes | Revision 33b61c5, whole-channel ms | Revision dc93fd9, CPU-minutes | Revision dc93fd9, whole-channel ms |
+| Configuration and bench | Revision 6c1998a, CPU-minutes | Revision 6c1998a, whole-channel ms | Revision 33b61c5, CPU-minutes | Revision 33b61c5, whole-channel ms | Revision 00e4c98, CPU-minutes | Revision 00e4c98, whole-channel ms |
 |---|---|---|---|---|---|---|
-| rapsic thd | 36.4 | 7.02 | 40.8 | 6.50 | 32.8 | 4.10 |
-| rapsic yield | 37.4 | 7.23 | 33.3 | 5.31 | 37.8 | 4.72 |
-| rapsic alias | 28.0 | 5.41 | 32.0 | 5.09 | 26.3 | 3.29 |
-| sampler alias | 30.9 | 5.96 | 28.1 | 4.47 | 23.1 | 2.89 |
-| rapsic model | 8.1 | 1.56 | 9.8 | 1.55 | 10.1 | 1.26 |
-| rapsic calibrate | 8.1 | 1.56 | 9.2 | 1.47 | 7.4 | 0.92 |
-| rapsic startup | 3.6 | 0.70 | 4.7 | 0.75 | 5.1 | 0.64 |
-| unsampled (short processes) | 3.6 | 0.69 | 3.4 | 0.55 | 3.5 | 0.44 |
-| rapsic flow | 3.0 | 0.58 | 3.4 | 0.54 | 3.9 | 0.48 |
-| rapsic power | 1.0 | 0.20 | 1.4 | 0.22 | 1.5 | 0.18 |
-| other (.) | 0.9 | 0.18 | 1.1 | 0.17 | 1.1 | 0.13 |
-| rapsic ota_loop | 0.7 | 0.13 | 0.9 | 0.14 | 0.9 | 0.12 |
-| ota ota_loop | 0.7 | 0.14 | 0.8 | 0.13 | 1.0 | 0.12 |
-| other (build) | 0.4 | 0.09 | 0.5 | 0.07 | 0.5 | 0.06 |
-| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 | 0.2 | 0.03 |
+| rapsic thd | 36.4 | 7.02 | 40.8 | 6.50 | 23.6 | 4.45 |
+| rapsic yield | 37.4 | 7.23 | 33.3 | 5.31 | 22.4 | 4.23 |
+| rapsic alias | 28.0 | 5.41 | 32.0 | 5.09 | 20.1 | 3.79 |
+| sampler alias | 30.9 | 5.96 | 28.1 | 4.47 | 17.8 | 3.35 |
+| rapsic model | 8.1 | 1.56 | 9.8 | 1.55 | 7.2 | 1.36 |
+| rapsic calibrate | 8.1 | 1.56 | 9.2 | 1.47 | 6.1 | 1.15 |
+| rapsic startup | 3.6 | 0.70 | 4.7 | 0.75 | 4.0 | 0.76 |
+| unsampled (short processes) | 3.6 | 0.69 | 3.4 | 0.55 | 3.5 | 0.67 |
+| rapsic flow | 3.0 | 0.58 | 3.4 | 0.54 | 3.2 | 0.60 |
+| rapsic power | 1.0 | 0.20 | 1.4 | 0.22 | 1.0 | 0.19 |
+| other (.) | 0.9 | 0.18 | 1.1 | 0.17 | 0.9 | 0.16 |
+| rapsic ota_loop | 0.7 | 0.13 | 0.9 | 0.14 | 0.8 | 0.15 |
+| ota ota_loop | 0.7 | 0.14 | 0.8 | 0.13 | 0.7 | 0.12 |
+| other (build) | 0.4 | 0.09 | 0.5 | 0.07 | 0.3 | 0.06 |
+| other ((outside the project)) | 0.2 | 0.03 | 0.2 | 0.03 | 0.2 | 0.04 |
 | rapsic faults | 0.1 | 0.01 | 0.1 | 0.02 | 0.1 | 0.02 |
 | rapsic noise | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
 | rapsic gm_cmfb | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
 | sampler faults | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
 | ota faults | 0.0 | 0.00 | 0.0 | 0.00 | 0.0 | 0.00 |
-| whole run | 163.2 | 31.51 | 169.8 | 27.04 | 155.3 | 19.42 |
+| whole run | 163.2 | 31.51 | 169.8 | 27.04 | 111.9 | 21.11 |
 
 `make profile` runs 200 us of the channel at tt from window 0 with ngspice's `rusage all` read at both ends. The profile bench is the alias deck with the logic in Icarus, the profile_sourced bench the same slice from a calibrated start with the logic's requests from sources, as in the THD, sampler alias and offset decks. Both count the accepted time points by their distance from the last clock edge.
 
