@@ -307,3 +307,8 @@ The channel at revision 4d060c8 was run on a clean clone (CI green, 29.0 whole-c
      - After a 100 us clock stop two samples read +402 and +408 mV off with valid high, as P7 found. An rst_n pulse later recalibrates within 1.5 mV.
      - A clock monitor that drops valid, with the restart rules of M2 and M4.
      - Open until the clock monitor is built. The datasheet asks for an rst_n pulse after a clock interruption.
+   * - N5
+     - serious
+     - The datasheet's settled interval ran past the CMFB phase change 5 us after valid rises, the first two samples after cal_done went unflagged, and recalibration promised 0.26 mV.
+     - Datasheet Timing and reset paragraph corrected.
+     - Documents only; nothing rerun.

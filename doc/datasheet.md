@@ -21,17 +21,17 @@ Every figure below names the run that made it and says whether it comes from the
 
 ## Timing
 
-Each clock period is one 10 us window, and window 0 starts at the second rising clock edge after rst_n rises. A sample is read onto the feedback capacitor in the first half of every odd window and held until the middle of the next even window. valid is high for the 10 us from the middle of the odd window to the middle of the even one. The held output settles to within half an LSB of a 10-bit conversion over 0.8 V (0.39 mV) 1.45 us after valid rises and stays there until valid falls, which leaves a settled interval of 8.55 us in each valid pulse (operation bench at tt, `make operation`, with the bench's SAR model of 2 pF a side sampling from 1 to 3 us after valid rises). Start the SAR's conversion inside that interval.
+Each clock period is one 10 us window, and window 0 starts at the second rising clock edge after rst_n rises. A sample is read onto the feedback capacitor in the first half of every odd window and held until the middle of the next even window. valid is high for the 10 us from the middle of the odd window to the middle of the even one. The held output settles to within half an LSB of a 10-bit conversion over 0.8 V (0.39 mV) 1.45 us after valid rises (operation bench at tt on revision 3113f98, `make operation`, with the bench's SAR model of 2 pF a side tracking from 1 to 3 us after valid rises; the same deck on revision f0554bf settles within a tenth of that figure). It stays settled until the clock's rising edge 5 us after valid rises. At that edge the OTA's switched-capacitor common-mode feedback changes phase and shares charge with the held outputs, which moves a sample near full scale by 0.41 to 0.52 mV, outside the band for about 20 ns, and the OTA's loop settles it back over the next 0.5 us (the operation deck at tt on revision f0554bf, read at the simulator's own time points). The SAR must take its sample, by opening its sampling switch, between those two times.
 
 | Quantity | Value |
 |---|---|
 | Sample rate | 50 kS/s, one sample per two clock periods |
 | valid high | 10 us, from the middle of each odd window |
-| Output settled after valid rises | 1.45 us (0.39 mV band, tt) |
+| Output settled within 0.39 mV (tt) | from 1.45 us after valid rises to the clock's rising edge 5 us after valid rises |
 | Calibration time | cal_done rises 44 rising clock edges after rst_n rises (435 us when rst_n rises in the clock's low phase) |
 | Input during calibration | disconnected from the pins and shorted, whatever the pins carry |
 
-The calibration waits 11 samples for the bias and the common-mode loops to settle, then decides one trim bit every 2 samples, MSB first. The input is reconnected and cal_done rises at the start of window 42. The comparator is strobed only during the search, so it adds nothing to the held output afterwards.
+The calibration waits 11 samples for the bias and the common-mode loops to settle, then decides one trim bit every 2 samples, MSB first. The input is reconnected and cal_done rises at the start of window 42. valid pulses during the calibration as well. Discard the first two samples after cal_done rises. The first, read in window 43, holds windows 40 and 41, integrated with the input shorted, and one half of window 42, so three quarters of its weight is not the input. The second, read in window 45, still settles from the reconnection. The comparator is strobed only during the search, so it adds nothing to the held output afterwards.
 
 ## Electrical characteristics
 
@@ -133,4 +133,4 @@ At power-up the channel needs its supply, the 1 uA reference and a running clock
 
 When the clock stops, the logic stops in its state. In the operation bench at tt (revision 3113f98, not rerun on this revision) the clock was held low for 102 us from just after a falling edge. valid stayed low and the output sat at zero, in its Cf-reset state. After the clock returned, the first 2 samples were wrong by up to 519 mV. The samples after them, up to the reset pulse 200 us later, averaged 1.15 mV below the tone fitted before the stop, an offset that the next calibration removes. After a clock interruption, pulse rst_n to calibrate again.
 
-A low pulse on rst_n while the channel runs resets the logic at once: in the same run a 20 us pulse dropped cal_done within 0.05 us, valid stayed low through the pulse, and the calibration ran again, raising cal_done 435 us after rst_n rose. The samples then followed the input tone within 0.26 mV of the fit taken before the pulse.
+A low pulse on rst_n while the channel runs resets the logic at once: in the same run a 20 us pulse dropped cal_done within 0.05 us, valid stayed low through the pulse, and the calibration ran again, raising cal_done 435 us after rst_n rose. A new calibration can end on a neighbouring trim code, so the output offset can move by up to one trim step across the pulse (3.058 mV, the mean of the Mismatch table at ss_cold).
