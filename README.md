@@ -227,6 +227,8 @@ The figures are those of the model bench at tt in the CI run (build/signoff/raps
 
 Machines of the same kind differ threefold in simulation speed, so CI's CPU time is counted in whole-channel ms: its CPU-minutes over the CPU-minutes that one simulated ms of revision 8093f92's channel takes on the same machine. `make cpu-rate` measures that rate through a yardstick that never changes with the design, benches/yardstick.sp, a transient of 32 switched-capacitor stages of kit devices alone. Revision 8093f92's power bench and the yardstick, timed on one machine with three to six other runs beside them, took 4.91 and 5.25 CPU-minutes per simulated ms against 23.8 and 26.7 s, so that rate is 5.08/25.25 of the yardstick's seconds (scripts/cpu_rate.py). With about twenty runs beside them the ratio fell by a fifth, so run `make cpu-rate` on the machine as CI finds it. CI must stay at 32 whole-channel ms or less, which is about 100 minutes on two cores of the slowest machine seen.
 
+`.ci/run` on a clean clone of revision e5d46e6, which changed only the datasheet and the design review (in a fresh temporary folder, with an empty HOME), took 14.6 minutes of wall time and 101.3 CPU-minutes on eight cores: all three configurations SIGNOFF PASS, 237 tests, the lock check not applicable in that folder. A second clean-clone run of the same revision in a folder where the lock check applies passed it, and its values.csv equals this run's, byte for byte, in all three configurations. `make cpu-rate` read 3.57 CPU-minutes per ms for revision 8093f92's channel on the quiet machine just before it, 5.65 and 6.51 during it and 3.33 just after it. At the mean of the two readings during the run, as CI found the machine, it costs 16.7 whole-channel ms (101.3 over 6.08), and 30.4 at the lowest rate read, on a machine that ran the yardstick twice as fast when quiet as when loaded. The run of 00e4c98 below, on a machine whose quiet and loaded rates were close, gives the per-bench table.
+
 `.ci/run` on a clean clone of revision 00e4c98 (in a fresh temporary folder, with an empty HOME), on the quiet machine, took 15.7 minutes of wall time and 111.9 CPU-minutes on eight cores: all three configurations SIGNOFF PASS, 237 tests, and every figure of values.csv equal to the run of dc93fd9 below. `make cpu-rate` ran four times beside it: just before it (yardstick 31.7 s, 6.37 CPU-minutes per ms for revision 8093f92's channel), 8 and 15 minutes into it (27.0 and 25.7 s, 5.42 and 5.18) and just after it (25.6 s, 5.15). At the two readings taken during the run, as CI found the machine, it costs 21.1 whole-channel ms (111.9 over 5.30), and 21.7 at the lowest rate read. The earlier clean-clone run of dc93fd9, the last code change, on a slower machine took 22.1 minutes and 155.3 CPU-minutes: 19.4 whole-channel ms at the 8.00 read twice during it (yardsticks of 40.1 and 39.4 s), 23.0 at the lowest of its four rates (6.76). Both are within the 26 that the next configurations need and the 32 allowed. The run of revision 33b61c5 took 169.8 CPU-minutes, 27.0 whole-channel ms at the 6.28 read beside it, with eleven thd runs of `make crossings` beside it. The current channel costs 0.65 and 0.73 of revision 8093f92's CPU time per simulated ms in the power bench of the `make cpu-rate` runs before and after the CI run of dc93fd9.
 
 CPU time by bench, from the sampling of every process of `.ci/run` (scripts/cpu_watch.py, summed by scripts/ci_cost.py, as `make ci-cost` does). The first two columns are the clean-clone CI run of revision 6c1998a at 5.18 CPU-minutes per ms, the next two the CI run of revision 33b61c5 at 6.28, the last two the CI run of revision 00e4c98 above at 5.30, the mean of the two readings taken during it.
